@@ -1,0 +1,55 @@
+* Pudvane latch clock-to-output delay, four decisions at +/-10 mV
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* clock, 50 ps edges through a kit inverter
+Vck ckin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 4n 0 4.05n {vdd}
++ 5n {vdd} 5.05n 0 6n 0 6.05n {vdd} 7n {vdd} 7.05n 0 8n 0 8.05n {vdd} 9n {vdd} 9.05n 0 10n 0 10.05n {vdd})
+Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
+
+* inputs behind the preamp's output impedance
+* The first decision at 1 ns (-10 mV) only sets the SR latch, because the operating
+* point can leave it balanced. The inputs change while clk is low.
+.param vcm={vdd-0.65}
+Vsp sp 0 pwl(0 {vcm-5m} 2n {vcm-5m} 2.05n {vcm+5m} 4n {vcm+5m} 4.05n {vcm-5m}
++ 6n {vcm-5m} 6.05n {vcm+5m} 8n {vcm+5m} 8.05n {vcm-5m})
+Vsn sn 0 pwl(0 {vcm+5m} 2n {vcm+5m} 2.05n {vcm-5m} 4n {vcm-5m} 4.05n {vcm+5m}
++ 6n {vcm+5m} 6.05n {vcm-5m} 8n {vcm-5m} 8.05n {vcm+5m})
+Rsp sp inp 5k
+Rsn sn inn 5k
+Cinp inp vss 30f
+Cinn inn vss 30f
+
+Xdut vdd vss inp inn clk dout doutb pudvane_latch
+
+* next stage and wire
+Xff vss dout vss vss vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
+Xbuf doutb vss vss vdd vdd bufx sky130_fd_sc_hd__buf_2
+Cwdout dout vss 10f
+Cwdoutb doutb vss 10f
+
+.tran 2p 10.5n
+
+.control
+set num_threads=1
+save clk dout vdd
+run
+
+* delays from the clk pin at 3, 5, 7 and 9 ns
+let half = v(vdd)[0]/2
+meas tran d1 trig v(clk) val=$&half td=2.5n rise=1 targ v(dout) val=$&half td=2.5n rise=1
+meas tran d2 trig v(clk) val=$&half td=4.5n rise=1 targ v(dout) val=$&half td=4.5n fall=1
+meas tran d3 trig v(clk) val=$&half td=6.5n rise=1 targ v(dout) val=$&half td=6.5n rise=1
+meas tran d4 trig v(clk) val=$&half td=8.5n rise=1 targ v(dout) val=$&half td=8.5n fall=1
+
+* batch mode keeps no vectors of .meas cards, so the measures run here
+let delays = vector(4)
+let delays[0] = d1
+let delays[1] = d2
+let delays[2] = d3
+let delays[3] = d4
+let tcq_ns = 1e9*vecmax(delays)
+print tcq_ns
+quit
+.endc
+.end

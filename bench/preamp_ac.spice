@@ -1,0 +1,49 @@
+* Pudvane preamp AC gain at mid code
+.include circuits/pudvane_slicer.spice
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref vdd ibias 20u
+
+* 50 ohm sources, 10 nF coupling
+Vsp srcp 0 dc 0 ac 0.5
+Vsn srcn 0 dc 0 ac -0.5
+Rsp srcp coup 50
+Rsn srcn coun 50
+Csp coup padp 10n
+Csn coun padn 10n
+
+* clock held low, latch in precharge
+Vck clkin 0 {vdd}
+Xck clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
+
+* mid code 16 through the logic's buffers
+Vone one 0 {vdd}
+Xb0 vss vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xb1 vss vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xb2 vss vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xb3 vss vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
+Xb4 one vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+
+Xdut vdd vss padp padn ibias clk vss code0 code1 code2 code3 code4 dout doutb pudvane_slicer
+
+* decision loads
+Xff clk dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+Xbf doutb vss vss vdd vdd qb sky130_fd_sc_hd__buf_2
+Cdout dout vss 10f
+Cdoutb doutb vss 10f
+
+.control
+set num_threads=1
+save xdut.inp xdut.inn xdut.outp xdut.outn
+ac dec 40 100k 10G
+let gain = db((v(xdut.outp) - v(xdut.outn)) / (v(xdut.inp) - v(xdut.inn)))
+meas ac gain_1m find gain at=1e6
+meas ac gain_min min gain from=1e6 to=250e6
+meas ac gain_max max gain from=100e3 to=10e9
+let gain_min_db = gain_min
+let peaking_db = gain_max - gain_1m
+print gain_min_db peaking_db
+.endc
+.end

@@ -1,0 +1,53 @@
+* pudvane_bias: current-mirror bias and input common mode
+.subckt pudvane_bias vdd vss ibias vbp vbn vbg vcm
+
+* reference diode
+* W=4 L=1: the unit that every NMOS mirror in the slicer ratios to, 20 uA at 5 uA per square
+XMREF ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* We pass the diode voltage to the mirror gates through 5 kohm so that noise on the ibias pin is
+* filtered by the gate load before it reaches the tails. Gate loads draw no DC, so vbn equals the diode voltage.
+* 5 kohm at w=0.5: about 46 squares of 48 ohm
+XRVBN ibias vbn sky130_fd_pr__res_generic_po w=0.5 l=46
+
+* vbp branch, 40 uA
+* two repeated reference units, so that the ratio of 2 matches unit by unit
+XMNP1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNP2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W=40 L=0.5: one tenth of the preamp tail. nf=2 gives the tail's 20 um fingers, which
+* brings the 10x ratio within 2 % where 10 um fingers lost 5 %
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+
+* vbg branch, 20 uA
+* one finger of the vbp diode, 20 uA
+XMPG vbg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* W=40 L=2 nf=4: half of a gate-network sink, finger for finger, 1 uA per square keeps it near weak inversion
+XMNG vbg vbg vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* vcm replica, 20 uA
+* 10 kohm drops 0.2 V. w=0.5 keeps it near 92 squares
+XRCM vdd cmtop sky130_fd_pr__res_generic_po w=0.5 l=92.1
+* W=15.5 L=0.35: the input device scaled by 20/181, body on its own source like the input pair.
+* One finger tracks the input pair's 10 um fingers better than two of 7.75 um
+XMPCM vcm vcm cmtop cmtop sky130_fd_pr__pfet_01v8 w=15.5 l=0.35 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+* reference unit, 20 uA
+XMNCM vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vcm decoupling
+* A PMOS gate capacitor to vdd is used because vdd - vcm is 0.2 V plus one PMOS Vsg at every
+* corner, so its channel stays inverted. An NMOS gate to vss at vcm (0.24 V at ss_cold) is barely
+* inverted and falls to a third of its capacitance there. Tying it to vdd also keeps vcm moving
+* with vdd, as the input pair's n-well does.
+* two W=20 L=6 halves, 1.4 to 1.7 pF over the corners
+XMCM1 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMCM2 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* wire loads
+* vbn, vbp, vbg and vcm run to the preamp and DAC
+Cwvbn vbn vss 20f
+Cwvbp vbp vss 20f
+Cwvbg vbg vss 15f
+Cwvcm vcm vss 25f
+* local nets
+Cwibias ibias vss 3f
+Cwcmtop cmtop vss 3f
+.ends pudvane_bias

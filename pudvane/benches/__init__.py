@@ -1,0 +1,1 @@
+"""Command and post-processing benches run by the sign-off command."""

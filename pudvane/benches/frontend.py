@@ -1,0 +1,112 @@
+"""Decks of the slicer's front end for the command benches."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from pudvane import search, spice
+
+CODE_BITS = 5
+
+LEAVES = """\
+Xterm vdd vss padp padn inp inn vcm test_en pudvane_rxterm
+Xbias vdd vss ibias vbp vbn vbg vcm pudvane_bias
+Xpre vdd vss inp inn outp outn gp gn vbp vbn vbg pudvane_preamp
+Xdac vdd vss outp outn vbn code0 code1 code2 code3 code4 pudvane_trimdac
+Xlatch vdd vss outp outn clk dout doutb pudvane_latch
+"""
+
+LOADS = """\
+Xff clk dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+Xbf doutb vss vss vdd vdd qb sky130_fd_sc_hd__buf_2
+Cdout dout vss 10f
+Cdoutb doutb vss 10f
+"""
+
+
+class Corner:
+    """The corner and sample that the sign-off command runs this bench at."""
+
+    def __init__(self):
+        self.header, self.netlist, self.folder = spice.environment()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+    def includes(self):
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+
+def code_sources(vdd):
+    """DC levels for the code lines, each through a logic buffer as in the product."""
+    lines = []
+    for bit in range(CODE_BITS):
+        lines.append(f"Vcode{bit} codein{bit} 0 dc 0")
+        lines.append(f"Xcode{bit} codein{bit} vss vss vdd vdd code{bit} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines) + "\n"
+
+
+def chain_deck(corner, title, sources):
+    """Front end with DC-coupled sources on vcm and the given clock, test and code sources.
+
+    The subcircuit instances stand in the same order in every such deck, so that one seed draws the
+    same mismatch in each, and the trim and self-test runs see the same part.
+    """
+    buffers = "".join(f"Xcode{bit} codein{bit} vss vss vdd vdd code{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(CODE_BITS))
+    return f"""* {title}
+{corner.includes()}
+* supplies and reference
+Vdd vdd 0 {corner.vdd}
+Vss vss 0 0
+Iref vdd ibias 20u
+
+{LEAVES}
+* 50 ohm sources riding on vcm, vx across the preamp input
+Vx vx 0 dc 0
+Esp srcp 0 vol='v(vcm) + v(vx)'
+Esn srcn 0 vol='v(vcm) - v(vx)'
+Rsp srcp padp 50
+Rsn srcn padn 50
+
+{sources}
+Xck clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
+{buffers}{LOADS}
+.end
+"""
+
+
+def code_levels():
+    """DC sources for the code buffers' inputs."""
+    return "".join(f"Vcode{bit} codein{bit} 0 dc 0\n" for bit in range(CODE_BITS))
+
+
+def set_code(session, code, vdd):
+    """Point the code sources at one code."""
+    if not 0 <= code < 2 ** CODE_BITS:
+        raise ValueError(f"code {code} is out of range")
+    session.ask("\n".join(f"alter Vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(CODE_BITS)))
+
+
+def output_offsets(session, vdd, prefix=""):
+    """Differential preamp output at each code from operating points, inputs at their common mode."""
+    offsets = []
+    for code in range(2 ** CODE_BITS):
+        set_code(session, code, vdd)
+        session.ask("op")
+        offsets.append(session.value(f"v({prefix}outp) - v({prefix}outn)"))
+    return np.array(offsets)
+
+
+def thresholds_from_sweeps(session, vdd, folder, span=40e-3, step=1e-3):
+    """Input-referred preamp threshold at each code from a DC sweep of the input source vx."""
+    thresholds = []
+    for code in range(2 ** CODE_BITS):
+        set_code(session, code, vdd)
+        name = f"sweep{code}.txt"
+        session.ask(f"dc vx {-span} {span} {step}\nwrdata {name} v(inp)-v(inn) v(outp)-v(outn)")
+        table = np.loadtxt(Path(folder) / name, ndmin=2)
+        if table.shape[1] != 4:
+            raise spice.SimulationError(f"{name} has {table.shape[1]} columns")
+        thresholds.append(search.zero_crossing(table[:, 1], table[:, 3]))
+    return np.array(thresholds)
