@@ -41,7 +41,8 @@ tcq-ss-cold: $(VENV)/ready
 
 offset-table: $(VENV)/ready
 	mkdir -p $(RECORDS)
-	scripts/record.sh $(RECORDS)/offset_table.txt python3 -m pudvane.offsets --samples 20 --out build/records/offsets
+	scripts/record.sh $(RECORDS)/offset_trim_run.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 --out build/records/offsets
+	scripts/record.sh $(RECORDS)/offset_table.txt python3 -m pudvane.offsets build/records/offsets
 
 crossings: $(VENV)/ready
 	mkdir -p $(RECORDS)

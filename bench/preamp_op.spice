@@ -59,7 +59,8 @@ let margin_xm2l_mv = 1e3 * (abs(@m.xpre.xm2l.msky130_fd_pr__nfet_01v8[vds]) - ab
 let margin_xm12_mv = 1e3 * (abs(@m.xpre.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpre.xm12.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmb1_mv = 1e3 * (abs(@m.xpre.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpre.xmb1.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmb2_mv = 1e3 * (abs(@m.xpre.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpre.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_min_mv = vecmin(vector(16))
+compose margins values $&margin_xm9_mv $&margin_xm1_mv $&margin_xm2_mv $&margin_xm3_mv $&margin_xm4_mv $&margin_xm5_mv $&margin_xm6_mv $&margin_xm7_mv $&margin_xm8_mv $&margin_xm10_mv $&margin_xm11_mv $&margin_xm1l_mv $&margin_xm2l_mv $&margin_xm12_mv $&margin_xmb1_mv $&margin_xmb2_mv
+let margin_min_mv = vecmin(margins)
 print margin_min_mv margin_xm9_mv margin_xm1_mv margin_xm2_mv margin_xm3_mv margin_xm4_mv margin_xm5_mv margin_xm6_mv margin_xm7_mv margin_xm8_mv margin_xm10_mv margin_xm11_mv margin_xm1l_mv margin_xm2l_mv margin_xm12_mv margin_xmb1_mv margin_xmb2_mv
 .endc
 .end

@@ -24,8 +24,8 @@ XMPG vbg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40
 XMNG vbg vbg vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * vcm replica, 20 uA
-* 10 kohm drops 0.2 V. w=0.5 keeps it near 92 squares
-XRCM vdd cmtop sky130_fd_pr__res_generic_po w=0.5 l=92.1
+* 12 kohm drops 0.24 V, which leaves the preamp tail 50 mV over its Vdsat at ff_hot, where poly is low
+XRCM vdd cmtop sky130_fd_pr__res_generic_po w=0.5 l=110.5
 * W=15.5 L=0.35: the input device scaled by 20/181, body on its own source like the input pair.
 * One finger tracks the input pair's 10 um fingers better than two of 7.75 um
 XMPCM vcm vcm cmtop cmtop sky130_fd_pr__pfet_01v8 w=15.5 l=0.35 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58

@@ -90,7 +90,8 @@ class Session:
                 check(text, self.name)
                 return text
             lines.append(line.rstrip("\n"))
-        raise SimulationError(f"{self.name}: ngspice ended during '{commands.splitlines()[0]}'")
+        first = commands.splitlines()[0] if commands.strip() else "start-up"
+        raise SimulationError(f"{self.name}: ngspice ended during '{first}'")
 
     def value(self, expression):
         found = values(self.ask(f"let probe = {expression}\nprint probe"))

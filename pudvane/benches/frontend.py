@@ -98,15 +98,40 @@ def output_offsets(session, vdd, prefix=""):
     return np.array(offsets)
 
 
-def thresholds_from_sweeps(session, vdd, folder, span=40e-3, step=1e-3):
-    """Input-referred preamp threshold at each code from a DC sweep of the input source vx."""
+def sweep_crossing(session, folder, name, low, high, step):
+    """Input-referred threshold from one DC sweep of vx, or None when the output does not cross zero."""
+    session.ask(f"dc vx {low:.6g} {high:.6g} {step:.6g}\nwrdata {name} v(inp)-v(inn) v(outp)-v(outn)")
+    table = np.loadtxt(Path(folder) / name, ndmin=2)
+    if table.shape[1] != 4 or len(table) < 2:
+        raise spice.SimulationError(f"{name} has {table.shape[1]} columns and {len(table)} rows")
+    try:
+        return search.zero_crossing(table[:, 1], table[:, 3])
+    except ValueError:
+        return None
+
+
+def thresholds_from_sweeps(session, vdd, folder, span=40e-3, coarse=2e-3, fine=0.3e-3, points=4):
+    """Input-referred preamp threshold at each code from DC sweeps of the input source vx.
+
+    Operating points are slow in this kit, so only the first code gets a sweep over the whole span.
+    Every later code is swept over a few points around the threshold that the last step predicts,
+    and over the whole span again only when its threshold lies outside them.
+    """
     thresholds = []
     for code in range(2 ** CODE_BITS):
         set_code(session, code, vdd)
         name = f"sweep{code}.txt"
-        session.ask(f"dc vx {-span} {span} {step}\nwrdata {name} v(inp)-v(inn) v(outp)-v(outn)")
-        table = np.loadtxt(Path(folder) / name, ndmin=2)
-        if table.shape[1] != 4:
-            raise spice.SimulationError(f"{name} has {table.shape[1]} columns")
-        thresholds.append(search.zero_crossing(table[:, 1], table[:, 3]))
+        found = None
+        if len(thresholds) >= 1:
+            step = thresholds[-2] - thresholds[-1] if len(thresholds) >= 2 else 0.0
+            centre = thresholds[-1] - step
+            found = sweep_crossing(session, folder, name, centre - points / 2 * fine, centre + points / 2 * fine, fine)
+        if found is None:
+            rough = sweep_crossing(session, folder, name, -span, span, coarse)
+            if rough is None:
+                raise ValueError(f"the preamp output does not cross zero within +/-{1e3 * span:g} mV at code {code}")
+            found = sweep_crossing(session, folder, name, rough - 2 * coarse, rough + 2 * coarse, fine)
+            if found is None:
+                raise ValueError(f"the fine sweep at code {code} lost the crossing near {1e3 * rough:.2f} mV")
+        thresholds.append(found)
     return np.array(thresholds)

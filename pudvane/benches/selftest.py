@@ -51,7 +51,8 @@ tran 20p {STOP:.6g} 0 100p
 let result = ({" + ".join(f"{2 ** bit} * v(result{bit})" for bit in bits)}) / {vdd}
 meas tran found_code find result at={READ_TIME:.6g}
 meas tran found_done find v(done) at={READ_TIME:.6g}
-meas tran final_output avg v(outp)-v(outn) from={READ_TIME - 4 * PERIOD:.6g} to={READ_TIME:.6g}
+let output = v(outp) - v(outn)
+meas tran final_output avg output from={READ_TIME - 4 * PERIOD:.6g} to={READ_TIME:.6g}
 .endc
 """
     return frontend.chain_deck(corner, "Pudvane self-test in d_cosim", sources)
