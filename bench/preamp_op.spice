@@ -42,7 +42,7 @@ set num_threads=1
 op
 print v(vcm) v(xpre.tail) v(outp) v(outn) v(gp) v(gn) v(xpre.boost)
 
-* saturation margin, |Vds| - |Vdsat|
+* saturation margin, |Vds| - |Vdsat|, and the least of them
 let margin_xm9_mv = 1e3 * (abs(@m.xpre.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpre.xm9.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_xm1_mv = 1e3 * (abs(@m.xpre.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpre.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
 let margin_xm2_mv = 1e3 * (abs(@m.xpre.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpre.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -59,8 +59,22 @@ let margin_xm2l_mv = 1e3 * (abs(@m.xpre.xm2l.msky130_fd_pr__nfet_01v8[vds]) - ab
 let margin_xm12_mv = 1e3 * (abs(@m.xpre.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpre.xm12.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmb1_mv = 1e3 * (abs(@m.xpre.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpre.xmb1.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmb2_mv = 1e3 * (abs(@m.xpre.xmb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpre.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
-compose margins values $&margin_xm9_mv $&margin_xm1_mv $&margin_xm2_mv $&margin_xm3_mv $&margin_xm4_mv $&margin_xm5_mv $&margin_xm6_mv $&margin_xm7_mv $&margin_xm8_mv $&margin_xm10_mv $&margin_xm11_mv $&margin_xm1l_mv $&margin_xm2l_mv $&margin_xm12_mv $&margin_xmb1_mv $&margin_xmb2_mv
-let margin_min_mv = vecmin(margins)
+let margin_min_mv = margin_xm9_mv
+let margin_min_mv = (margin_min_mv + margin_xm1_mv - abs(margin_min_mv - margin_xm1_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm2_mv - abs(margin_min_mv - margin_xm2_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm3_mv - abs(margin_min_mv - margin_xm3_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm4_mv - abs(margin_min_mv - margin_xm4_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm5_mv - abs(margin_min_mv - margin_xm5_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm6_mv - abs(margin_min_mv - margin_xm6_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm7_mv - abs(margin_min_mv - margin_xm7_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm8_mv - abs(margin_min_mv - margin_xm8_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm10_mv - abs(margin_min_mv - margin_xm10_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm11_mv - abs(margin_min_mv - margin_xm11_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm1l_mv - abs(margin_min_mv - margin_xm1l_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm2l_mv - abs(margin_min_mv - margin_xm2l_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xm12_mv - abs(margin_min_mv - margin_xm12_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xmb1_mv - abs(margin_min_mv - margin_xmb1_mv)) / 2
+let margin_min_mv = (margin_min_mv + margin_xmb2_mv - abs(margin_min_mv - margin_xmb2_mv)) / 2
 print margin_min_mv margin_xm9_mv margin_xm1_mv margin_xm2_mv margin_xm3_mv margin_xm4_mv margin_xm5_mv margin_xm6_mv margin_xm7_mv margin_xm8_mv margin_xm10_mv margin_xm11_mv margin_xm1l_mv margin_xm2l_mv margin_xm12_mv margin_xmb1_mv margin_xmb2_mv
 .endc
 .end

@@ -78,13 +78,17 @@ op
 let g_gate_dm = 2e-6 / (op1.gate_dm - (v(gp) - v(gn)))
 
 * ratios, the larger of device and conductance readings
-* The conductance reading alone runs low because gds1 counts as follower conductance.
-let device_load = (op1.load_p + op1.load_n + abs(op1.load_p - op1.load_n)) / 2
-let device_gate = (op1.gate_p + op1.gate_n + abs(op1.gate_p - op1.gate_n)) / 2
+* The conductance reading alone runs low because gds1 counts as follower conductance. Each device
+* reading is the square root of its loop gain, the product of the two halves' ratios, which is the
+* ratio itself when the halves are equal and reaches one exactly where the loop does.
+let device_load = sqrt(op1.load_p * op1.load_n)
+let device_gate = sqrt(op1.gate_p * op1.gate_n)
+let load_p = op1.load_p
+let load_n = op1.load_n
 let conductance_load = 1 - op3.g_out_dm / op2.g_out_cm
 let conductance_gate = (op4.g_gate_cm - g_gate_dm) / (op4.g_gate_cm + g_gate_dm)
 let load_ratio = (device_load + conductance_load + abs(device_load - conductance_load)) / 2
 let gate_ratio = (device_gate + conductance_gate + abs(device_gate - conductance_gate)) / 2
-print device_load conductance_load load_ratio device_gate conductance_gate gate_ratio
+print load_p load_n device_load conductance_load load_ratio device_gate conductance_gate gate_ratio
 .endc
 .end

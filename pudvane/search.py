@@ -43,12 +43,19 @@ def best_code(thresholds, latch_share):
     """Code whose chain threshold, preamp threshold plus latch share, lies nearest zero.
 
     thresholds holds the preamp's input-referred threshold at each of the 32 codes. A higher code moves
-    the threshold down, so the thresholds must fall with the code.
+    the threshold down, so the thresholds must fall with the code. A code at which the preamp could not
+    be balanced within its sweep holds +inf (lowest codes) or -inf (highest codes).
     """
     thresholds = np.asarray(thresholds, float)
-    if thresholds.shape != (CODES,) or not np.all(np.isfinite(thresholds)):
-        raise ValueError(f"need {CODES} finite thresholds, one a code")
-    if not np.all(np.diff(thresholds) < 0):
+    if thresholds.shape != (CODES,) or np.isnan(thresholds).any():
+        raise ValueError(f"need {CODES} thresholds, one a code, none of them NaN")
+    finite = np.isfinite(thresholds)
+    if not finite.any():
+        raise ValueError("no code balances the preamp")
+    inside = np.nonzero(finite)[0]
+    if not finite[inside[0]:inside[-1] + 1].all() or np.any(thresholds[:inside[0]] < 0) or np.any(thresholds[inside[-1] + 1:] > 0):
+        raise ValueError("codes out of range must lie at the ends, +inf below and -inf above")
+    if not np.all(np.diff(thresholds[finite]) < 0):
         raise ValueError("the thresholds do not fall with the code")
     if not math.isfinite(latch_share):
         raise ValueError("the latch share is not finite")
@@ -71,8 +78,12 @@ def confirmed_code(chain_thresholds):
 
 
 def step_and_span(thresholds):
-    """Mean threshold step per code and the span of thresholds, both positive."""
+    """Mean threshold step per code over the codes that balance, and the span that this step gives."""
     thresholds = np.asarray(thresholds, float)
     if thresholds.shape != (CODES,):
         raise ValueError(f"need {CODES} thresholds")
-    return (thresholds[0] - thresholds[-1]) / (CODES - 1), (thresholds[0] - thresholds[-1]) / 2
+    inside = np.nonzero(np.isfinite(thresholds))[0]
+    if len(inside) < 2:
+        raise ValueError("fewer than two codes balance the preamp")
+    step = (thresholds[inside[0]] - thresholds[inside[-1]]) / (inside[-1] - inside[0])
+    return step, step * (CODES - 1) / 2

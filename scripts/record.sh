@@ -8,7 +8,9 @@ shift
 if [ $append = 0 ]; then : > "$record"; fi
 {
     echo "\$ $*"
-    echo "started $(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"
+    state=$(git rev-parse --short HEAD 2>/dev/null || echo none)
+    git diff --quiet HEAD 2>/dev/null || state="$state with uncommitted changes"
+    echo "started $(date -u '+%Y-%m-%d %H:%M UTC'), commit $state"
 } >> "$record"
 "$@" 2>&1 | tee -a "$record"
 status=${PIPESTATUS[0]}

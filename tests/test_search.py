@@ -35,6 +35,18 @@ def test_latch_offset_moves_the_best_code():
     assert search.best_code(thresholds, -1.0e-3) == 17
 
 
+def test_codes_out_of_range_at_the_ends():
+    thresholds = preamp_thresholds(12.2e-3)
+    thresholds[:3] = np.inf
+    thresholds[30:] = -np.inf
+    assert search.best_code(thresholds, 0.0) == 28
+    step, span = search.step_and_span(thresholds)
+    assert step == pytest.approx(STEP)
+    thresholds[10] = np.inf
+    with pytest.raises(ValueError, match="ends"):
+        search.best_code(thresholds, 0.0)
+
+
 def test_zero_crossing_of_a_known_line():
     inputs = np.linspace(-10e-3, 10e-3, 41)
     assert search.zero_crossing(inputs, 8.0 * (inputs - 1.3e-3)) == pytest.approx(1.3e-3, abs=1e-9)
@@ -59,8 +71,10 @@ def test_garbled_inputs_fail():
         search.best_code(np.zeros(31), 0.0)
     with pytest.raises(ValueError, match="fall"):
         search.best_code(-preamp_thresholds(0.0), 0.0)
-    with pytest.raises(ValueError, match="finite"):
+    with pytest.raises(ValueError, match="NaN"):
         search.best_code(np.full(32, np.nan), 0.0)
+    with pytest.raises(ValueError, match="no code"):
+        search.best_code(np.full(32, np.inf), 0.0)
     with pytest.raises(ValueError):
         search.confirmed_code({})
     with pytest.raises(ValueError):

@@ -11,7 +11,8 @@ def test_values_are_read():
     found = spice.values((CASES / "ngspice_values.log").read_text())
     assert found["gain_db"] == pytest.approx(19.3)
     assert found["probe"] == pytest.approx(-2.5e-3)
-    assert "tcq" not in found
+    assert found["tcq"] == pytest.approx(3.1e-10)
+    assert "circuit" not in found
 
 
 def test_error_in_log_fails():

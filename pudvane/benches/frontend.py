@@ -1,5 +1,6 @@
 """Decks of the slicer's front end for the command benches."""
 
+import math
 import os
 from pathlib import Path
 
@@ -98,8 +99,11 @@ def output_offsets(session, vdd, prefix=""):
     return np.array(offsets)
 
 
-def sweep_crossing(session, folder, name, low, high, step):
-    """Input-referred threshold from one DC sweep of vx, or None when the output does not cross zero."""
+def sweep_crossing(session, folder, name, low, high, step, bounds=False):
+    """Input-referred threshold from one DC sweep of vx, or None when the output does not cross zero.
+
+    With bounds, a sweep whose output stays below zero gives +inf and one that stays above gives -inf.
+    """
     session.ask(f"dc vx {low:.6g} {high:.6g} {step:.6g}\nwrdata {name} v(inp)-v(inn) v(outp)-v(outn)")
     table = np.loadtxt(Path(folder) / name, ndmin=2)
     if table.shape[1] != 4 or len(table) < 2:
@@ -107,6 +111,10 @@ def sweep_crossing(session, folder, name, low, high, step):
     try:
         return search.zero_crossing(table[:, 1], table[:, 3])
     except ValueError:
+        if bounds and (table[:, 3] < 0).all():
+            return math.inf
+        if bounds and (table[:, 3] > 0).all():
+            return -math.inf
         return None
 
 
@@ -115,21 +123,26 @@ def thresholds_from_sweeps(session, vdd, folder, span=40e-3, coarse=2e-3, fine=0
 
     Operating points are slow in this kit, so only the first code gets a sweep over the whole span.
     Every later code is swept over a few points around the threshold that the last step predicts,
-    and over the whole span again only when its threshold lies outside them.
+    and over the whole span again only when its threshold lies outside them. A code that the preamp
+    cannot balance within the span, because one follower runs out of current, gets an infinite
+    threshold of the sign that it lacks.
     """
     thresholds = []
     for code in range(2 ** CODE_BITS):
         set_code(session, code, vdd)
         name = f"sweep{code}.txt"
         found = None
-        if len(thresholds) >= 1:
+        if len(thresholds) >= 1 and math.isfinite(thresholds[-1]) and (len(thresholds) < 2 or math.isfinite(thresholds[-2])):
             step = thresholds[-2] - thresholds[-1] if len(thresholds) >= 2 else 0.0
             centre = thresholds[-1] - step
             found = sweep_crossing(session, folder, name, centre - points / 2 * fine, centre + points / 2 * fine, fine)
         if found is None:
-            rough = sweep_crossing(session, folder, name, -span, span, coarse)
+            rough = sweep_crossing(session, folder, name, -span, span, coarse, bounds=True)
             if rough is None:
-                raise ValueError(f"the preamp output does not cross zero within +/-{1e3 * span:g} mV at code {code}")
+                raise ValueError(f"the preamp output at code {code} is not monotonic within +/-{1e3 * span:g} mV")
+            if not math.isfinite(rough):
+                thresholds.append(rough)
+                continue
             found = sweep_crossing(session, folder, name, rough - 2 * coarse, rough + 2 * coarse, fine)
             if found is None:
                 raise ValueError(f"the fine sweep at code {code} lost the crossing near {1e3 * rough:.2f} mV")

@@ -1,5 +1,6 @@
 """Best trim code of the whole chain, and the offset left at it."""
 
+import math
 import sys
 
 from pudvane import search, spice
@@ -32,18 +33,21 @@ def chain_threshold(session, vdd, low, high):
 def search_chain(corner, session):
     """Preamp thresholds, latch share, chosen code and the chain's thresholds around it."""
     thresholds = frontend.thresholds_from_sweeps(session, corner.vdd, corner.folder)
+    if not math.isfinite(thresholds[MID_CODE]):
+        raise ValueError(f"the preamp cannot be balanced at mid code within the sweep")
     session.ask("alter vx dc = 0")
     frontend.set_code(session, MID_CODE, corner.vdd)
     middle = chain_threshold(session, corner.vdd, -30e-3, 30e-3)
     latch_share = middle - thresholds[MID_CODE]
     predicted = search.best_code(thresholds, latch_share)
     chain = {MID_CODE: middle}
-    for code in search.neighbours(predicted):
+    candidates = [code for code in search.neighbours(predicted) if math.isfinite(thresholds[code])]
+    for code in candidates:
         if code not in chain:
             frontend.set_code(session, code, corner.vdd)
             guess = thresholds[code] + latch_share
             chain[code] = chain_threshold(session, corner.vdd, guess - 3e-3, guess + 3e-3)
-    best = search.confirmed_code({code: chain[code] for code in search.neighbours(predicted)})
+    best = search.confirmed_code({code: chain[code] for code in candidates})
     return thresholds, latch_share, predicted, best, chain
 
 
