@@ -12,7 +12,7 @@ XMIN test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 XMIP test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * series gates, on while test_en is low
-* The NMOS carries the signal because vcm is only 0.24 to 0.92 V. W=28 L=0.15 keeps its
+* The NMOS carries the signal because vcm is only 0.20 to 0.89 V. W=28 L=0.15 keeps its
 * on-resistance under 100 ohm at ff_hot. Its shared drain strip faces the preamp input.
 XMSNP inp test_en_b padp vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 XMSNN inn test_en_b padn vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74

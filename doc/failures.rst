@@ -11,13 +11,12 @@ Preamplifier
 with 27 dB of gain that was mostly positive feedback. The follower carried only 30 uA,
 because the output bleeds and the DAC's common current took nearly all of the input pair's
 181 uA. We cut the bleeds to 12.5/1, which gave the followers 48 uA and a ratio of 0.73.
-The bleeds went back to 15.5/1 when the DAC unit shrank (below), which keeps the same
-follower current.
+The bleeds grew again when the DAC unit shrank (below), which keeps the follower current.
 
 **Trim span twice the plan.** With 2.5 uA units the span was +/-34 mV at the input and the
 step 2.2 mV, because gm1 is 2.3 mS at 181 uA rather than the 5 mS that the plan assumed.
-The unit is now W=1.6 L=7 (about 1.4 uA), which gives a step of 1.32 mV and a span of
-+/-20.5 mV at tt.
+The unit is now W=1.6 L=7 (about 1.5 uA), which gives a step of about 1.3 mV and a span
+of about +/-20 mV at tt.
 
 **Tail margin at ff_hot.** The operating-point table showed the tail M9 only 41 mV above
 its Vdsat at ff_hot, where the poly resistor of the vcm replica is low. The replica
@@ -30,9 +29,16 @@ because a larger Cg shorts the follower's gate sooner and undoes the inductive r
 ring ratio was already 0.07 without them. They were left out, and the gate network's own
 device capacitance stands as Cg.
 
-**Boost tail at low supply.** At ff, 105 C and 1.62 V the output common mode falls far
-enough that the boost tail M12 leaves saturation (30 mV below its Vdsat) and the gain
-drops to 14.3 dB. This is still open and stands as the row preamp_gain_ff_low_supply.
+**Boost tail at low supply.** At ff, 105 C and 1.62 V the output common mode fell far
+enough that the boost tail M12 left saturation (30 mV below its Vdsat), and the gain
+dropped to 14.3 dB. Narrower followers (W=7) raise the output common mode there and bring
+M12 back into saturation, which gives 16.0 dB. The case stays as the row
+preamp_gain_ff_low_supply.
+
+**Bistable at far codes.** Over 20 samples at tt, a part can turn bistable at trim codes
+far from its own best code. At such a code the DAC takes enough of one follower's current
+that gm4 on that side falls and its half of the boost loop passes one. The trim bench
+counts these codes (trim_bistable_codes) and chooses among the others. This is still open.
 
 Other blocks
 ------------
@@ -41,7 +47,7 @@ Other blocks
 tracks the W=4 L=1 diode much better, which is why the unit has L=7.
 
 **Series gate resistance.** A W=10 series NMOS in the termination gave 234 ohm at ff_hot,
-where vcm is highest. W=28 gives 87 ohm.
+where vcm is highest. W=28 gives 78 ohm.
 
 **SR latch wiring.** With the StrongARM outputs on the top NMOS of each NAND stack, the load
 on the StrongARM depended on the stored bit and dout never rose in the four decisions. The

@@ -11,8 +11,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # unit sink
-# W=1.6 L=7 from the W=4 L=1 diode gives about 1.4 uA, so that 31 units span
-# +/-16 mV at the input at ss_cold, where gm1 is highest. A long unit tracks the
+# W=1.6 L=7 from the W=4 L=1 diode gives about 1.5 uA, so that 31 units span
+# +/-18 mV at the input at ss_cold, where gm1 is highest. A long unit tracks the
 # diode across corners better than a narrow one: W=0.5 L=1 ranged from 1.9 to 2.6 uA
 # where W=1.6 L=4 held 2.5 uA within a few percent.
 UNIT_W = 1.6
@@ -83,7 +83,7 @@ def netlist():
         "",
         "* unit sinks and steering pairs",
         "* Every unit sink is its own instance so that each draws its own mismatch.",
-        "* W=%g L=%g: about 1.4 uA from vbn at every corner, %g um2 for matching"
+        "* W=%g L=%g: about 1.5 uA from vbn at every corner, %g um2 for matching"
         % (UNIT_W, UNIT_L, UNIT_W * UNIT_L),
         "* W=%g L=%g switches: small gate charge, cascode the unit while on" % (SWITCH_W, SWITCH_L),
     ]

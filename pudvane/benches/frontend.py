@@ -125,21 +125,26 @@ def thresholds_from_sweeps(session, vdd, folder, span=40e-3, coarse=2e-3, fine=0
     Every later code is swept over a few points around the threshold that the last step predicts,
     and over the whole span again only when its threshold lies outside them. A code that the preamp
     cannot balance within the span, because one follower runs out of current, gets an infinite
-    threshold of the sign that it lacks.
+    threshold of the sign that it lacks. A code whose transfer is not monotonic, where the boost loop
+    has turned bistable, is returned in the list of bistable codes and counts as out of range; such
+    codes must lie at the ends of the range.
     """
-    thresholds = []
+    thresholds, bistable = [], []
     for code in range(2 ** CODE_BITS):
         set_code(session, code, vdd)
         name = f"sweep{code}.txt"
         found = None
-        if len(thresholds) >= 1 and math.isfinite(thresholds[-1]) and (len(thresholds) < 2 or math.isfinite(thresholds[-2])):
-            step = thresholds[-2] - thresholds[-1] if len(thresholds) >= 2 else 0.0
-            centre = thresholds[-1] - step
+        previous = [value for value in thresholds[-2:] if value is not None and math.isfinite(value)]
+        if len(previous) == len(thresholds[-2:]) and previous:
+            step = previous[0] - previous[1] if len(previous) == 2 else 0.0
+            centre = previous[-1] - step
             found = sweep_crossing(session, folder, name, centre - points / 2 * fine, centre + points / 2 * fine, fine)
         if found is None:
             rough = sweep_crossing(session, folder, name, -span, span, coarse, bounds=True)
             if rough is None:
-                raise ValueError(f"the preamp output at code {code} is not monotonic within +/-{1e3 * span:g} mV")
+                bistable.append(code)
+                thresholds.append(None)
+                continue
             if not math.isfinite(rough):
                 thresholds.append(rough)
                 continue
@@ -147,4 +152,11 @@ def thresholds_from_sweeps(session, vdd, folder, span=40e-3, coarse=2e-3, fine=0
             if found is None:
                 raise ValueError(f"the fine sweep at code {code} lost the crossing near {1e3 * rough:.2f} mV")
         thresholds.append(found)
-    return np.array(thresholds)
+    balanced = [code for code, value in enumerate(thresholds) if value is not None and math.isfinite(value)]
+    if not balanced:
+        raise ValueError("no code balances the preamp")
+    for code in bistable:
+        if balanced[0] < code < balanced[-1]:
+            raise ValueError(f"the preamp is bistable at code {code}, inside the codes that balance it")
+        thresholds[code] = math.inf if code < balanced[0] else -math.inf
+    return np.array(thresholds, float), bistable

@@ -32,7 +32,7 @@ def chain_threshold(session, vdd, low, high):
 
 def search_chain(corner, session):
     """Preamp thresholds, latch share, chosen code and the chain's thresholds around it."""
-    thresholds = frontend.thresholds_from_sweeps(session, corner.vdd, corner.folder)
+    thresholds, bistable = frontend.thresholds_from_sweeps(session, corner.vdd, corner.folder)
     if not math.isfinite(thresholds[MID_CODE]):
         raise ValueError(f"the preamp cannot be balanced at mid code within the sweep")
     session.ask("alter vx dc = 0")
@@ -48,16 +48,17 @@ def search_chain(corner, session):
             guess = thresholds[code] + latch_share
             chain[code] = chain_threshold(session, corner.vdd, guess - 3e-3, guess + 3e-3)
     best = search.confirmed_code({code: chain[code] for code in candidates})
-    return thresholds, latch_share, predicted, best, chain
+    return thresholds, bistable, latch_share, predicted, best, chain
 
 
 def main():
     corner = frontend.Corner()
     with spice.Session(deck(corner), corner.folder, "trim") as session:
-        thresholds, latch_share, predicted, best, chain = search_chain(corner, session)
+        thresholds, bistable, latch_share, predicted, best, chain = search_chain(corner, session)
     step, span = search.step_and_span(thresholds)
     untrimmed = (thresholds[15] + thresholds[16]) / 2 + latch_share
     print(f"best_code = {best}")
+    print(f"bistable_codes = {len(bistable)}")
     print(f"predicted_code = {predicted}")
     print(f"latch_share_mv = {1e3 * latch_share:.6g}")
     print(f"step_mv = {1e3 * step:.6g}")

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. The first review found R1 to
+R10, the second the cases C1 to C5. Each finding below has its failing case, its severity,
+what was done about it and the run or test that covers it. Runs named ``make X`` keep their
+output in ``doc/records``, and "signoff run" means ``signoff run signoff/pudvane.toml``. All
+figures are from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - An NMOS-input stack with 0.7 V at vcm does not fit 1.62 V at ss_cold with PMOS
+       thresholds near 1.1 V.
+     - serious
+     - Complementary preamp: PMOS gate network from vdd with weak-inversion sinks, so the
+       output common mode is vdd - (Vov5 - Vov4). vcm comes from a replica, vdd - 0.24 V -
+       Vsg1.
+     - ``make op-table``: every saturated device at least 50 mV over Vdsat at tt, ss_cold,
+       ff_hot and the crossings.
+   * - R2
+     - A boost pair with grounded sources follows the output common mode, latching at
+       ss_cold and losing gain at ff_hot.
+     - serious
+     - M1L and M2L have their own tail M12 from the reference.
+     - preamp_ratio at every corner and over 20 samples, preamp_ac at every corner.
+   * - R3
+     - Above the load zero the follower's conductance falls below gm2L, so the output can
+       ring or oscillate while the DC ratio reads 0.65.
+     - serious
+     - Cg is the gate network's own device capacitance (the gates of M5 and M8 and the
+       sink drains). An added 100 fF gate capacitor lowered the gain at 250 MHz and was
+       left out (see the design failures).
+     - preamp_kick at every corner and over 20 samples, preamp_ac peaking.
+   * - R4
+     - A 0.6 ns tt latch scales to 1.3 ns at ss_cold.
+     - serious
+     - The latch has its own clock buffer and a skewed second stage. It reaches 0.65 ns at
+       ss_cold.
+     - latch_tcq at every corner, ``make tcq-ss-cold``, ``make crossings``.
+   * - R5
+     - A code chosen from the preamp alone ignores the latch offset.
+     - serious
+     - The trim bench adds the latch's share from a chain bisection at mid code and
+       confirms the code and its neighbours by bisection.
+     - trim over 20 samples, selftest over 8, and the unit test
+       ``test_latch_offset_moves_the_best_code``.
+   * - R6
+     - The gate network's mismatch reaches the input through (gm4/gm1)/(1 - gm7/gm5) and was
+       left out of the offset budget.
+     - serious
+     - M5 to M8 are 13 to 20 um2, the sinks 160 um2 (see C1).
+     - ``make offset-table``, offset_untrimmed over 20 samples.
+   * - R7
+     - The step 2 Iu/gm1 follows gm1/Id, so a span sized at tt shrinks at ss_cold.
+     - moderate
+     - Iu is sized at ss_cold. With gm1 of 2.3 mS at tt rather than the planned 5 mS, that
+       is 1.5 uA, not 2.5 uA.
+     - trim prints step_mv and span_mv at every corner.
+   * - R8
+     - A .dc sweep follows the symmetric solution of a bistable preamp both ways.
+     - moderate
+     - Slow transient triangle of +/-3 mV, 5 us each way, taking the two crossings.
+     - preamp_sweep at every corner.
+   * - R9
+     - vcm cannot charge large coupling capacitors quickly.
+     - moderate
+     - startup runs with the pads open, and the PRBS bench lets the operating point charge
+       its 10 nF.
+     - startup at every corner. The wake-up time with a given coupling capacitor belongs to
+       the datasheet and is not run yet.
+   * - R10
+     - Transient searches over many samples exceed the CI time aim.
+     - moderate
+     - Code sweeps use operating points, transients are used only for bisections and the
+       search.
+     - The whole signoff run takes about 12 minutes on six cores. The run pinned to two
+       cores has not been made.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The sinks M10, M11 reach the input with a gain of gm10/(gm5 - gm7) x gm4/gm1, so
+       small sinks can push parts out of the trim span. The case held: the offset table
+       reads a sensitivity of about 3 mV per mV at each sink.
+     - serious
+     - The sinks are 160 um2 each, and their share is in the offset table. 3 sigma of the
+       untrimmed offset fits the span at tt.
+     - ``make offset-table``, trim over 20 samples. Mismatch at ss_cold and ff_hot is not
+       run.
+   * - C2
+     - A second rise of test_en after a finished search keeps done high and the old code.
+     - serious
+     - test_en is synchronised, and the search is held in reset while it is low, so each
+       rise starts afresh.
+     - The two-run case belongs to the logic testbench, which is not built yet.
+   * - C3
+     - The conductance ratio counts gds1 as follower conductance and reads low. The case
+       held: 0.50 against 0.68 from device gm at tt.
+     - serious
+     - load_ratio is the larger of the conductance reading and the device reading. The
+       device reading is the square root of the loop gain (gm1L/gm3)(gm2L/gm4), which is
+       the ratio itself when the halves match.
+     - preamp_ratio at every corner and over 20 samples.
+   * - C4
+     - psrr at mid code misses the supply term of a DAC that cancels a large offset.
+     - serious
+     - psrr is a command that first finds the code that zeroes the sample's preamp output,
+       then runs the AC analyses at that code. The latch is left out of that choice
+       because its offset does not change the DAC current by more than a step.
+     - psrr at every corner and over 20 samples.
+   * - C5
+     - ff at 105 C and 1.62 V is simulated nowhere. The case held: the first cut made
+       14.3 dB of gain there, with the boost tail out of saturation.
+     - serious
+     - The followers were narrowed and the gate diodes widened, which gives 16.0 dB there.
+       The case stays as the row preamp_gain_ff_low_supply.
+     - signoff run (preamp_gain_ff_low_supply), ``make crossings``.
