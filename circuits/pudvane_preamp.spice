@@ -5,7 +5,7 @@
 * input pair and tail
 * 10x mirror of the 40 uA vbp diode, L=0.5 so the tail keeps its current with 0.2 V across it
 XM9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=20 ad=60.9 as=60.9 pd=216 ps=216
-* moderate inversion for gm1/Id near 14, L=0.35 for matching (49 um2)
+* moderate inversion for gm1/Id near 13, L=0.35 for matching (49 um2)
 XM1 outn inp tail tail sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=14 ad=21.8 as=21.8 pd=79.3 ps=79.3
 XM2 outp inn tail tail sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=14 ad=21.8 as=21.8 pd=79.3 ps=79.3
 
@@ -35,7 +35,7 @@ XM2L outn outp boost vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=2.61 as=2.6
 XM12 boost vbn vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 nf=1 ad=1.62 as=1.62 pd=6.18 ps=6.18
 
 * output bleeds
-* Each takes about 85 uA of the input pair's current, so the follower carries only about gm1/3.5 worth.
+* Each takes about 90 uA of the input pair's current, so the follower carries only about gm1/5 worth.
 XMB1 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 nf=2 ad=3.59 as=3.59 pd=13.2 ps=13.2
 XMB2 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=1 nf=2 ad=3.59 as=3.59 pd=13.2 ps=13.2
 

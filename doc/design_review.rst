@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. The first review found R1 to
-R10, the second the cases C1 to C5. Each finding below has its failing case, its severity,
+The architecture (Pudvane slicer architecture) was reviewed twice by reading, against the
+specification. The first review found R1 to R10, the second the cases C1 to C5. Each finding below has its failing case, its severity,
 what was done about it and the run or test that covers it. Runs named ``make X`` keep their
 output in ``doc/records``, and "signoff run" means ``signoff run signoff/pudvane.toml``. All
 figures are from the schematic.
@@ -64,7 +64,7 @@ First review
    * - R7
      - The step 2 Iu/gm1 follows gm1/Id, so a span sized at tt shrinks at ss_cold.
      - moderate
-     - Iu is sized at ss_cold. With gm1 of 2.3 mS at tt rather than the planned 5 mS, that
+     - Iu is sized at ss_cold. With gm1 of 2.3 mS at tt rather than the 5 mS of the architecture's budget, that
        is 1.5 uA, not 2.5 uA.
      - trim prints step_mv and span_mv at every corner.
    * - R8

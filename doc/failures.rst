@@ -13,8 +13,9 @@ because the output bleeds and the DAC's common current took nearly all of the in
 181 uA. We cut the bleeds to 12.5/1, which gave the followers 48 uA and a ratio of 0.73.
 The bleeds grew again when the DAC unit shrank (below), which keeps the follower current.
 
-**Trim span twice the plan.** With 2.5 uA units the span was +/-34 mV at the input and the
-step 2.2 mV, because gm1 is 2.3 mS at 181 uA rather than the 5 mS that the plan assumed.
+**Trim span twice the budget.** With 2.5 uA units the span was +/-34 mV at the input and the
+step 2.2 mV, because gm1 is 2.3 mS at 181 uA rather than the 5 mS of the architecture's budget (Pudvane slicer architecture,
+Budgets).
 The unit is now W=1.6 L=7 (about 1.5 uA), which gives a step of about 1.3 mV and a span
 of about +/-20 mV at tt.
 

@@ -9,7 +9,7 @@ if [ $append = 0 ]; then : > "$record"; fi
 {
     echo "\$ $*"
     state=$(git rev-parse --short HEAD 2>/dev/null || echo none)
-    git diff --quiet HEAD 2>/dev/null || state="$state with uncommitted changes"
+    git diff --quiet HEAD -- . ':!doc/records' 2>/dev/null || state="$state with uncommitted changes"
     echo "started $(date -u '+%Y-%m-%d %H:%M UTC'), commit $state"
 } >> "$record"
 "$@" 2>&1 | tee -a "$record"
