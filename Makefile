@@ -29,6 +29,7 @@ dac:
 	python3 scripts/gen_trimdac.py
 
 # recorded runs, kept in doc/records whether they pass or not
+# The offset table reads the trim run even when one of its rows misses, hence the dash.
 op-table: $(VENV)/ready
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner tt,ss_cold,ff_hot --out build/records/op
@@ -41,7 +42,7 @@ tcq-ss-cold: $(VENV)/ready
 
 offset-table: $(VENV)/ready
 	mkdir -p $(RECORDS)
-	scripts/record.sh $(RECORDS)/offset_trim_run.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 --out build/records/offsets
+	-scripts/record.sh $(RECORDS)/offset_trim_run.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 --out build/records/offsets
 	scripts/record.sh $(RECORDS)/offset_table.txt python3 -m pudvane.offsets build/records/offsets
 
 crossings: $(VENV)/ready
