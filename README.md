@@ -24,14 +24,17 @@ model, the logic testbench and the logic's flow are still to come (see signoff/p
 ## Results
 
 Every figure below comes from the schematic (no layout is extracted yet, and no figure comes
-from the model). They were made by `signoff run signoff/pudvane.toml` on the commit that last
-changed this table, at the specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
-and ff_hot (1.98 V, 105 C), with 20 mismatch samples at tt (8 for the self-test).
+from the model). They were made by `.ci/run`, and so by `signoff run signoff/pudvane.toml`,
+in a clean clone of commit f8aec30, at the specification's corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 105 C), with 20 mismatch samples at tt (8 for the
+self-test). The run ends in SIGNOFF OPEN, and the two rows marked open below stand in the
+pending list with the parts that are not built yet.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
 | Preamp gain, least from 1 MHz to 250 MHz | at least 16 dB | 16.36 dB | ff_hot | preamp_ac |
 | Preamp gain at ff, 105 C, 1.62 V | at least 16 dB | 16.02 dB | crossing | preamp_ac |
+| Preamp gain at ss, 105 C, 1.62 V (open) | at least 16 dB | 15.09 dB | crossing | preamp_ac |
 | Preamp peaking | at most 3 dB | 0.22 dB | tt | preamp_ac |
 | Preamp hysteresis | at most 0.5 mV | 0.0012 mV | ss_cold | preamp_sweep |
 | Ring-down after a code step | at most 0.5 | 0.031 | tt, sample 10 | preamp_kick |
@@ -40,7 +43,9 @@ and ff_hot (1.98 V, 105 C), with 20 mismatch samples at tt (8 for the self-test)
 | Gate-node ratio gm7/gm5 | at most 0.85 | 0.66 | every corner | preamp_ratio |
 | PRBS7 errors, 10 mV at the pads | 0 | 0 | every corner | prbs |
 | Clock to SR output, 10 mV overdrive | at most 1 ns | 0.65 ns | ss_cold | latch_tcq |
-| Offset after trim, mismatch | at most 2 mV | see below | tt | trim |
+| Offset after trim, mismatch | at most 2 mV | 0.51 mV | tt, sample 16 | trim |
+| Offset before trim, mismatch (reported) | none | 7.1 mV | tt, 20 samples | trim |
+| Codes that leave the preamp bistable (open) | 0 | 7 | tt, sample 19 | trim |
 | Supply rejection at 100 MHz | at least 30 dB | 41.5 dB | ss_cold | psrr |
 | Supply rejection, mismatch | at least 30 dB | 38.6 dB | tt, sample 15 | psrr |
 | Self-test code against the best code | within 1 LSB | 1 LSB | tt, sample 2 | selftest |
