@@ -15,6 +15,7 @@ import numpy as np
 
 from pudvane import search, spice
 from pudvane.benches import frontend
+from pudvane.benches.trim import deck
 
 MID_CODE = 16
 SHIFT = 1e-3
@@ -51,7 +52,6 @@ def gain(session):
 
 def sensitivities(corner, work):
     """Input offset per volt of threshold shift of each device, in the part without mismatch."""
-    from pudvane.benches.trim import deck
     with spice.Session(deck(corner), work, "nominal") as session:
         frontend.set_code(session, MID_CODE, corner.vdd)
         amplification = gain(session)
@@ -70,7 +70,6 @@ def sensitivities(corner, work):
 
 
 def sample_thresholds(corner, work, name):
-    from pudvane.benches.trim import deck
     with spice.Session(deck(corner), work, name) as session:
         frontend.set_code(session, MID_CODE, corner.vdd)
         session.ask("op")

@@ -134,10 +134,10 @@ def thresholds_from_sweeps(session, vdd, folder, span=40e-3, coarse=2e-3, fine=0
         set_code(session, code, vdd)
         name = f"sweep{code}.txt"
         found = None
-        previous = [value for value in thresholds[-2:] if value is not None and math.isfinite(value)]
-        if len(previous) == len(thresholds[-2:]) and previous:
-            step = previous[0] - previous[1] if len(previous) == 2 else 0.0
-            centre = previous[-1] - step
+        recent = thresholds[-2:]
+        if recent and all(value is not None and math.isfinite(value) for value in recent):
+            step = recent[0] - recent[1] if len(recent) == 2 else 0.0
+            centre = recent[-1] - step
             found = sweep_crossing(session, folder, name, centre - points / 2 * fine, centre + points / 2 * fine, fine)
         if found is None:
             rough = sweep_crossing(session, folder, name, -span, span, coarse, bounds=True)

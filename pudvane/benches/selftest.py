@@ -61,7 +61,7 @@ meas tran final_output avg output from={READ_TIME - 4 * PERIOD:.6g} to={READ_TIM
 def main():
     corner = frontend.Corner()
     with spice.Session(trim.deck(corner), corner.folder, "trim") as session:
-        best = trim.search_chain(corner, session)[4]
+        best = trim.search_chain(corner, session).best
         image = build_image(corner.folder)
         log = spice.run(deck(corner, image), corner.folder, "selftest")
         found = spice.values(log)

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from typing import NamedTuple
 
 from pudvane import search, spice
 from pudvane.benches import frontend
@@ -30,11 +31,20 @@ def chain_threshold(session, vdd, low, high):
     return search.bisect(decides_high, low, high, RESOLUTION)
 
 
+class ChainSearch(NamedTuple):
+    thresholds: object
+    bistable: list
+    latch_share: float
+    predicted: int
+    best: int
+    chain: dict
+
+
 def search_chain(corner, session):
     """Preamp thresholds, latch share, chosen code and the chain's thresholds around it."""
     thresholds, bistable = frontend.thresholds_from_sweeps(session, corner.vdd, corner.folder)
     if not math.isfinite(thresholds[MID_CODE]):
-        raise ValueError(f"the preamp cannot be balanced at mid code within the sweep")
+        raise ValueError("the preamp cannot be balanced at mid code within the sweep")
     session.ask("alter vx dc = 0")
     frontend.set_code(session, MID_CODE, corner.vdd)
     middle = chain_threshold(session, corner.vdd, -30e-3, 30e-3)
@@ -48,7 +58,7 @@ def search_chain(corner, session):
             guess = thresholds[code] + latch_share
             chain[code] = chain_threshold(session, corner.vdd, guess - 3e-3, guess + 3e-3)
     best = search.confirmed_code({code: chain[code] for code in candidates})
-    return thresholds, bistable, latch_share, predicted, best, chain
+    return ChainSearch(thresholds, bistable, latch_share, predicted, best, chain)
 
 
 def main():
