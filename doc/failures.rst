@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure that the first cut met, with its cause and the fix. Figures are from the
-schematic at tt unless a corner is named.
+schematic at tt unless a corner is named. They come from single bench runs
+(``signoff sim signoff/pudvane.toml BENCH``) on the design of that time, which were not kept,
+except those of the crossings, which stand in the record of ``make crossings``.
 
 Preamplifier
 ------------
