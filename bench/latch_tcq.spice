@@ -1,6 +1,20 @@
 * Pudvane latch clock-to-output delay, four decisions at +/-10 mV
+.include circuits/pudvane_slicer.spice
+.include circuits/pudvane_rxterm.spice
+.include circuits/pudvane_bias.spice
+.include circuits/pudvane_preamp.spice
+.include circuits/pudvane_trimdac.spice
+.include circuits/pudvane_latch.spice
+
+* supplies and reference
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Iref vdd ibias 20u
+
+* front end at mid code 16, pads open, its own latch held in precharge
+* Its operating point gives the preamp's output common mode at this corner, which
+* then drives the latch under test.
+Xfe vdd vss padp padn ibias vss vss vss vss vss vss vdd fedout fedoutb pudvane_slicer
 
 * clock, 50 ps edges through a kit inverter
 Vck ckin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 4n 0 4.05n {vdd}
@@ -10,7 +24,7 @@ Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 * inputs behind the preamp's output impedance
 * The first decision at 1 ns (-10 mV) only sets the SR latch, because the operating
 * point can leave it balanced. The inputs change while clk is low.
-.param vcm={vdd-0.65}
+.param vcm={vdd-0.6}
 Vsp sp 0 pwl(0 {vcm-5m} 2n {vcm-5m} 2.05n {vcm+5m} 4n {vcm+5m} 4.05n {vcm-5m}
 + 6n {vcm-5m} 6.05n {vcm+5m} 8n {vcm+5m} 8.05n {vcm-5m})
 Vsn sn 0 pwl(0 {vcm+5m} 2n {vcm+5m} 2.05n {vcm-5m} 4n {vcm-5m} 4.05n {vcm+5m}
@@ -28,12 +42,18 @@ Xbuf doutb vss vss vdd vdd bufx sky130_fd_sc_hd__buf_2
 Cwdout dout vss 10f
 Cwdoutb doutb vss 10f
 
-.tran 2p 10.5n
-
 .control
 set num_threads=1
-save clk dout vdd
-run
+save clk dout vdd xfe.outp xfe.outn
+
+* input common mode from the preamp's operating point
+op
+let cm = (v(xfe.outp) + v(xfe.outn))/2
+print cm
+alterparam vcm = $&cm
+reset
+
+tran 2p 10.5n
 
 * delays from the clk pin at 3, 5, 7 and 9 ns
 let half = v(vdd)[0]/2

@@ -1,4 +1,9 @@
 * Pudvane preamp AC gain at mid code
+.include circuits/pudvane_rxterm.spice
+.include circuits/pudvane_bias.spice
+.include circuits/pudvane_preamp.spice
+.include circuits/pudvane_trimdac.spice
+.include circuits/pudvane_latch.spice
 .include circuits/pudvane_slicer.spice
 
 * supplies and reference

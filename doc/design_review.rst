@@ -136,3 +136,63 @@ Second review
      - The followers were narrowed and the gate diodes widened, which gives 16.0 dB there.
        The case stays as the row preamp_gain_ff_low_supply.
      - signoff run (preamp_gain_ff_low_supply), ``make crossings``.
+
+Third review
+------------
+
+The update of the architecture for the corners, the drawn core, the model and the logic was
+reviewed once more by reading, against the specification and the first cut's netlists and
+records. Its findings Q1 to Q5 follow. Q2 and Q4 belong to the model and the logic, which
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - The least gain to 250 MHz can never pass the 1 MHz gain, which was 17.4 dB at ss,
+       105 C, 1.62 V, so a gate-to-output shelf alone cannot reach 17.5 dB there.
+     - serious
+     - The DC gain was raised first: a 476 uA tail with a 180 um input pair, the DAC moved
+       off the outputs, and the boost tail fed from vbg. A gate-to-output capacitor was
+       tried and lowered the gain at 250 MHz, so the design has none (see the preamp
+       notes).
+     - preamp_ac at every corner and at the crossings (``make crossings``), on the
+       schematic and on the extracted preamp (``signoff run signoff/preamp.toml``).
+   * - Q2
+     - The model's A0 = gm1/(gm4 - gm2L) leaves out gds and the gate-node capacitance and
+       reads 5 to 7 dB high.
+     - serious
+     - Not built yet: the model is still on the pending list.
+     - The model bench, not built yet.
+   * - Q3
+     - One half's boost ratio at codes 0 and 31 reads above one while the loop gain, the
+       product of the halves, falls to about 0.1.
+     - serious
+     - Each code is judged by the loop gain (gm1L/gm3)(gm2L/gm4) at its own operating
+       point with the inputs at vcm. The DAC now trims at the gate nodes, which moves the
+       follower currents about four times less than trimming at the outputs.
+     - The rows loop_gain_codes and loop_gain_codes_mismatch (bench loop_gain, every
+       corner and 20 samples), trim_bistable_codes over 20 samples, and preamp_sweep
+       over the input range that test mode reaches.
+   * - Q4
+     - With trim unknown, the reset test reads five unknown dac_code bits by construction.
+     - serious
+     - Not built yet: the reset test will hold trim, a static strap, at a known code.
+     - The logic testbench and reset test, not built yet.
+   * - Q5
+     - The boost-pair fault patched the schematic alone, which is no longer simulated once
+       the preamp is drawn.
+     - serious
+     - The fault now makes the same slip in the schematic and in the layout script, so
+       LVS still matches and the extracted gain row must catch it. A second circuit fault
+       sits in the bias block, which stays schematic: the vcm replica resistor drawn a
+       digit short, which crushes the preamp tail.
+     - The faults check of ``signoff run signoff/preamp.toml`` (boost pair, and the
+       broken input-pair finger in the layout) and of ``signoff run
+       signoff/pudvane.toml`` (vcm replica, caught by load_ratio).

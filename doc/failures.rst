@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure that the first cut met, with its cause and the fix. Figures are from the
-schematic at tt unless a corner is named. They come from single bench runs
+Each failure that the design met, with its cause and the fix. The first cut's figures are
+from the schematic at tt unless a corner is named. They come from single bench runs
 (``signoff sim signoff/pudvane.toml BENCH``) on the design of that time, which were not kept,
 except those of the crossings, which stand in the record of ``make crossings``.
 
@@ -81,3 +81,55 @@ and sweep every later code over five points around its predicted threshold.
 Icarus saw two edges on every slow crossing and the search ended after 98 clocks. Both
 thresholds now sit at mid supply. The self-test transient also needs a 100 ps step limit,
 and the logic needs a timescale, without which its outputs never changed in ngspice.
+
+Drawn core
+----------
+
+The figures of this section come from ``signoff extract`` and single runs of
+``signoff sim signoff/preamp.toml preamp_ac`` and ``signoff sim signoff/latch.toml
+latch_tcq`` on the layout of that time, which were not kept.
+
+**Latch deciding one way.** The first drawn latch decided resetb at every clock edge on its
+extracted netlist. The metal3 channel had packed its tracks by length, so the coupling of
+paired nets was lopsided (ck to setb 5.7 fF against 4.2 fF to resetb, inp to resetb 2.0 fF
+against 0.2 fF from inn to setb). Paired nets are now drawn as mirror images. A pair on one
+side of the axis shares a split track, and a pair that crosses the axis is twisted there.
+
+**Latch too slow once drawn.** The first extracted latch took 0.77 ns at tt and 1.45 ns at
+ss_cold. Its long single row left about 17 fF on setb and resetb and 13 fF on q and qb, and
+at ss_cold the outputs were not fully precharged. The SR latch now sits in its own group
+beside the StrongARM, only some devices keep a guard ring, and the tail, input pair,
+precharge devices, clock buffer and NAND stacks were widened in the schematic.
+
+**Latch input kicked by the last decision.** In a slow input ramp the latch input moved by 3
+to 6 mV with the sign of the previous decision and the latch toggled at ss_cold. The
+couplings from setb, resetb and ck onto the inputs differed, and fp and fn precharged slowly
+through 0.5 um devices. A vss shield now runs on both sides of each input, a tail device
+stands beyond each input pair, and M9 and M10 are 1.5 um wide.
+
+**Gate-network drains shorted to vss.** In the first drawn preamp the two followers' vss
+straps sat at the same height and merged across the cross-quad. Each group now keeps its own
+straps. LVS found it.
+
+**Gate-network diodes open.** The drain-to-gate ties of M5 and M6 were missing from the
+script. LVS found it.
+
+**Output coupling to the tail.** The first extracted preamp lost 1.7 dB against the
+schematic, because metal1 over every input-pair stripe put about 23 fF between each output
+and the tail. The pair's stripes now carry no metal1 and are contacted only under their
+straps, which saves about 13 fF per output. The layout still costs 1.3 to 1.4 dB, and the
+wiring is 42 fF per output and 30 fF per gate node, above the budget of 25 and 8 fF (see
+the preamp notes).
+
+**Latch-up rules.** The layout script counted zero DRC errors in Magic's default style, but
+the sign-off run failed LU.2 and LU.3, because its full style checks the 15 um reach to a
+tap. The script now checks in the full style, and tap rows cross the NMOS ring and the
+tail's rows.
+
+**Output strap open.** The lower input-pair row's outp strap was left open, because the
+output trunk started at the last strap written and not at the lowest. The trunk now spans
+every strap. LVS found it.
+
+**Layout fault not built.** The first layout fault erased vias, which left slivers that
+failed DRC, so the patched copy did not build and the fault check could not count a catch.
+The patch now skips one contact in the wiring loop.

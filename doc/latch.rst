@@ -7,7 +7,8 @@ followed by a NAND SR latch that holds the decision through the next precharge,
 and two output inverters. The block has its own two-stage clock buffer, so the
 clk pin sees only two small gates. dout goes high when v(inp) > v(inn) at the
 rising edge, and doutb is its complement. The netlist is hand-written in
-``circuits/pudvane_latch.spice``.
+``circuits/pudvane_latch.spice`` and the layout is drawn by
+``layout/pudvane_latch.tcl``.
 
 Circuit
 -------
@@ -27,14 +28,14 @@ For v(inp) > v(inn), ``setb`` falls and sets ``q``. For v(inp) < v(inn),
 Each StrongARM output drives the bottom NMOS of its NAND stack. That device's
 drain is at vss in either state of the SR latch, so the load that the
 StrongARM sees does not depend on the stored bit. The input PMOS of each NAND
-is the one load that still does, which is why it is kept at 1 um (see
+is the one load that still does, which is why it is kept small (see
 "Failures met").
 
 The slowest path is a rising ``dout``, which takes three gates after the
 StrongARM (``setb`` falls, ``q`` rises, ``qb`` falls). A falling ``dout``
-takes two. At tt the 0.37 ns splits roughly as 55 ps in the clock buffer,
-75 ps in the StrongARM, 110 ps from ``setb`` to ``q`` and 125 ps through
-``qb`` to ``dout``.
+takes two. On the extracted layout at ss_cold, the 0.89 ns splits roughly as
+0.12 ns in the clock buffer, 0.16 ns to ``setb``, 0.34 ns from ``setb`` to
+``q`` and 0.27 ns through ``qb`` to ``dout``.
 
 Ports
 -----
@@ -54,144 +55,193 @@ doutb   output     complement of dout
 Device sizes
 ------------
 
-Every device has l = 0.15 um and nf = 1, with junction areas and perimeters
-for a 0.29 um diffusion. Widths are in um.
+Every device has l = 0.15 um. Widths are in um. The schematic gives each
+device as one instance with nf = 1. The layout draws the wide ones as several
+equal devices, which LVS merges.
 
 ==========================  ====  =====  =====================================================================
 Devices                     Type  W      Reason
 ==========================  ====  =====  =====================================================================
-XMB1N                       n     2      first buffer stage, fast evaluating edge
-XMB1P                       p     2      precharge edge, keeps precharge near 0.55 ns at ss_cold
+XMB1N                       n     3      first buffer stage, fast evaluating edge
+XMB1P                       p     2      precharge edge only
 XMB2N                       n     1.5    precharge edge only
-XMB2P                       p     8      drives the tail and precharge gates on the evaluating edge
-XMT                         n     8      tail, as wide as both sides of the pair
-XM1A, XM1B, XM2A, XM2B      n     2      input pair, 4/0.15 a side in two fingers for a common-centroid layout
-XM3, XM4                    n     3      cross-coupled NMOS, fastest width tried
+XMB2P                       p     12     drives the tail, the precharge gates and the ck wiring, drawn as 4 x 3
+XMT                         n     12     tail, as wide as both sides of the pair, drawn as 4 x 3
+XM1A, XM1B, XM2A, XM2B      n     3      input pair, 6/0.15 a side in two devices for a common-centroid layout
+XM3, XM4                    n     4      cross-coupled NMOS, regenerates against the setb and resetb wiring
 XM5, XM6                    p     1      cross-coupled PMOS, restores the losing output
-XM7, XM8                    p     1      output precharge
-XM9, XM10                   p     0.5    precharge of fp and fn
-XMS1P, XMR1P                p     1      NAND inputs, limited by the hysteresis
+XM7, XM8                    p     2      output precharge, including the wiring, within half a period at ss_cold
+XM9, XM10                   p     1.5    precharge of fp and fn, see "Failures met"
+XMS1P, XMR1P                p     2      NAND inputs, limited by the hysteresis
 XMS2P, XMR2P                p     0.5    NAND holding devices, barely fight a set
-XMS1N, XMS2N, XMR1N, XMR2N  n     1      NAND stacks, wider stacks were slower
+XMS1N, XMS2N, XMR1N, XMR2N  n     2      NAND stacks
 XMO1N, XMO2N                n     1      output inverters
 XMO1P, XMO2P                p     2      output inverters, twice the NMOS
 ==========================  ====  =====  =====================================================================
 
-The estimated wire loads are 3 fF on ``ck``, 1.5 fF on each StrongARM output,
-1 fF on ``ckb``, the tail, ``q`` and ``qb``, and 0.5 fF on ``fp`` and ``fn``.
+The schematic has no estimated wire loads. The drawn block brings its own, and
+LVS compares the layout with the schematic as it is simulated.
 
-The offset budget of 8.7 mV sigma is for a 2/0.15 pair. Scaling by the square
-root of the area gives about 6.2 mV for 4/0.15, or 0.6 mV input-referred
-through the preamp's gain of 10. This is an estimate, because no mismatch run
-has been made yet.
+Layout
+------
+
+The latch is one row of the kit's generator devices, 60.3 um by 16.5 um
+(993 um2), drawn by a Magic script that needs nothing but the PDK::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pudvane_latch.tcl
+
+It writes ``build/layout/pudvane_latch.mag`` with one subcell a device and
+``build/layout/pudvane_latch.gds``. The script ends with exit status 1 when
+Magic's DRC count is not zero, and 2 on a script error.
+
+.. image:: layout_latch.png
+
+From left to right the row holds the clock buffer, then the StrongARM, mirrored
+about the centre of its input pair, then the SR latch and the output
+inverters, mirrored about their own centre. The StrongARM reads, from the
+centre out, MT, M2, M1 and MT again on each side (the input pair is ABBA, with
+a tail device beyond each pair), then M3 or M4 and the PMOS group of M5 to M10.
+The devices of a group share one n-well or the substrate, and a few of them
+carry a guard ring that taps it. All four input devices have one, so that fp
+and fn see the same surroundings.
+
+Sources and drains leave upward on metal2 to horizontal metal3 tracks, and
+gates leave downward to a second set of tracks below the row. A net that needs
+both crosses the row in a gap between two devices. vdd and vss run the full
+length of the upper tracks.
+
+Paired nets are drawn as mirror images, because any coupling that differs
+between setb and resetb, or between inp and inn, shows up as offset or
+hysteresis. A pair that stays on its own side of the axis (setb and resetb
+above the row, q and qb, sq and sqb, dout and doutb) shares one track split at
+the axis. A pair that spans the axis (fp and fn, q and qb below the row) is
+twisted there, one net jogging on metal3 and the other bridging on metal4.
+setb and resetb below the row are twisted at both axes, so each spends the
+same length on each track. inp and inn are each symmetric on their own, and
+each runs between two vss shields.
+
+``signoff extract signoff/latch.toml pudvane_latch`` writes the extracted
+netlist in a few seconds. It holds 134 fF of wiring capacitance in all. The
+nets that set the delay carry:
+
+===========================  ==============
+Net                          Wiring (fF)
+===========================  ==============
+ck                           17.6
+setb, resetb                 16.8, 16.9
+tail                         16.2
+q, qb                        10.8, 10.8
+fp, fn                       10.1, 10.1
+ckb                          8.0
+inp, inn                     3.5, 2.9
+===========================  ==============
+
+Between the members of a pair, the coupling to any third net differs by about
+0.1 fF at most (setb and resetb to ck, 0.77 and 0.67 fF). inp carries 0.6 fF more
+to vss than inn, which only slows its source a little.
 
 Testbench
 ---------
 
 ``bench/latch_tcq.spice`` drives clk from a 50 ps PWL edge through a kit
-``sky130_fd_sc_hd__inv_2``. Each input is fed through 5 kohm with 30 fF to vss,
-from sources at vdd - 0.65 V (1.15 V at tt) plus or minus 5 mV. dout is loaded
-by a ``sky130_fd_sc_hd__dfxtp_1`` and doutb by a ``sky130_fd_sc_hd__buf_2``,
-each with 10 fF of wire. The clock period is 2 ns (500 MHz). The first
-decision at 1 ns sets the SR latch, because the operating point can leave it
-balanced (it does at tt and ss_cold). The four measured decisions at 3, 5, 7 and 9 ns
+``sky130_fd_sc_hd__inv_2``. Each input is fed through 5 kohm with 30 fF to vss.
+The common mode comes from the preamp itself: the deck holds the whole front
+end (``pudvane_slicer`` with its bias, preamp and trim DAC at mid code 16, pads
+open, its own latch held in precharge), runs ``op``, takes the mean of the
+preamp outputs, sets the parameter ``vcm`` to it with ``alterparam`` and runs
+the transient after ``reset``. The sources then sit at vcm plus or minus 5 mV.
+The common mode follows the process and the supply. It is printed as ``cm``.
+
+dout is loaded by a ``sky130_fd_sc_hd__dfxtp_1`` and doutb by a
+``sky130_fd_sc_hd__buf_2``, each with 10 fF of wire. The clock period is 2 ns
+(500 MHz). The first decision at 1 ns sets the SR latch, because the operating
+point can leave it balanced. The four measured decisions at 3, 5, 7 and 9 ns
 alternate between +10 mV and -10 mV, so each one toggles dout. tcq_ns is the
 worst of the four delays from the clk pin at 50 % to dout at 50 %.
 
-Note that the measures run in the ``.control`` block, because ngspice in batch
-mode keeps no vectors for ``.meas`` cards.
+The deck includes the schematics of every block it uses. signoff drops the
+deck's copies of the cells it supplies, so the same deck serves
+``signoff/latch.toml``, where only the latch is supplied (extracted), and
+``signoff/pudvane.toml``. Note that the measures run in the ``.control``
+block, because ngspice in batch mode keeps no vectors for ``.meas`` cards.
 
 Results
 -------
 
-Every figure below comes from the schematic. The corner rows were made by::
+``signoff run signoff/latch.toml`` ends in SIGNOFF PASS: zero DRC errors in
+Magic and KLayout, LVS with 29 devices and 7 ports matching, and the tcq row
+met at every corner on the extracted layout. The corner rows below were made
+by::
 
-    signoff sim signoff/pudvane.toml latch_tcq --corner tt,ss_cold,ff_hot --samples 0 --out build/work/latch -j 2
+    signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot -j 2
 
-The crossing rows were made by ``ngspice -b`` on a copy of
-``bench/latch_tcq.spice`` with these lines in place of what signoff supplies
-(process, temperature and vdd as in the table)::
+with ``--schematic`` added for the schematic column. The crossing rows add
+``--at temp=105`` to ss_cold, and ``--at vdd=1.62`` (and ``--at temp=-40``) to
+ff_hot.
 
-    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-    .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    .include circuits/pudvane_latch.spice
-    .options reltol=1e-4
-    .temp 105
-    .param vdd=1.62
+=====================  ========  ======  ========  =============  ==============
+Corner                 vdd (V)   T (C)   cm (V)    tcq schematic  tcq extracted
+=====================  ========  ======  ========  =============  ==============
+tt                     1.80      27      1.202     0.309 ns       0.566 ns
+ss_cold                1.62      -40     1.159     0.457 ns       0.887 ns
+ff_hot                 1.98      105     1.207     0.248 ns       0.441 ns
+ss, hot, low supply    1.62      105     1.045                    0.827 ns
+ff, hot, low supply    1.62      105     0.905                    0.685 ns
+ff, cold, low supply   1.62      -40     1.032                    0.638 ns
+=====================  ========  ======  ========  =============  ==============
 
-The runs used the same ngspice start-up settings as signoff
-(``ngbehavior=hsa``, one thread).
+The specification's limit is 1.0 ns at every corner. The extracted latch misses
+the targets of 0.4 ns at tt and 0.85 ns at ss_cold, by 0.17 ns and 0.04 ns.
+The common mode is taken from the preamp schematic as it stands, so these
+figures move when the preamp does.
 
-============================  ==========  ======  ========  =============
-Corner                        vdd (V)     T (C)   tcq (ns)  Made by
-============================  ==========  ======  ========  =============
-tt                            1.80        27      0.370     signoff sim
-ss_cold                       1.62        -40     0.653     signoff sim
-ff_hot                        1.98        105     0.280     signoff sim
-ss, hot, low supply           1.62        105     0.581     ngspice -b
-ff, cold, low supply          1.62        -40     0.424     ngspice -b
-ff, hot, low supply           1.62        105     0.410     ngspice -b
-============================  ==========  ======  ========  =============
-
-The targets are 0.4 ns at tt and 0.85 ns at ss_cold, and the specification's
-limit is 1.0 ns at every corner. The schematic has 30 ps of margin at tt,
-which the extracted layout has to keep. In the crossing runs the common mode
-follows vdd - 0.65 V, so it is 0.97 V at 1.62 V.
-
-Common-mode range
-~~~~~~~~~~~~~~~~~
-
-The same scratch deck was run with a fixed input common mode.
-
-===========  =============  =============  ===============  =============
-vcm (V)      tt             ss_cold        ss, 105 C, 1.62  ff_hot
-===========  =============  =============  ===============  =============
-0.85                        1.121
-0.90                        0.830
-1.00         0.411          0.617          0.562            0.325
-1.45         0.358          0.561          0.513            0.278
-===========  =============  =============  ===============  =============
-
-Every case from 1.0 V to 1.45 V stays under 1.0 ns. The tt target of 0.4 ns
-is missed at 1.0 V (0.411 ns), a common mode that the preamp should give only
-at the slow corners. At ss_cold the latch needs at least about 0.9 V, and at 0.8 V
-it makes no decision.
+The row is judged without mismatch. Six mismatch samples of the extracted
+latch (``--samples 6``) give 0.55 ns to 0.76 ns at tt, but 0.84 ns to 1.35 ns
+at ss_cold, where two of the six miss 1.0 ns. The input pair of 6/0.15 a side
+has an offset of roughly 5 mV sigma, which takes much of the 10 mV overdrive
+of this bench. In the slicer, with 10 mV at the pads, the preamp's gain of
+about 10 puts some 100 mV at the latch, and the trim takes out the latch's
+share of the offset.
 
 Power
 ~~~~~
 
-The latch was supplied through its own 0 V source in a copy of the testbench,
-and the current was averaged from 2.5 ns to 10.5 ns, while dout toggles every
-cycle at 500 MHz. This is the worst data pattern.
+The latch was supplied through its own 0 V source in a scratch copy of the
+extracted deck at each corner, and the current was averaged from 2.5 ns to
+10.5 ns, while dout toggles every cycle at 500 MHz. This is the worst data
+pattern.
 
 =========  ==========
 Corner     Power (uW)
 =========  ==========
-tt         164
-ss_cold    125
-ff_hot     214
+tt         353
+ss_cold    276
+ff_hot     460
 =========  ==========
 
 The budget is 0.5 mW.
 
-Precharge and hold
-~~~~~~~~~~~~~~~~~~
+Threshold and hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the same runs at tt, ss_cold and ff_hot, both StrongARM outputs are back
-within 0.1 V of vdd at most 0.54 ns after clk falls (ss_cold, 0.40 ns at tt
-and 0.33 ns at ff_hot), and at the next rising edge they are equal to within
-1 mV. During the precharge half of every cycle dout and doutb stay within
-15 mV of their rails.
+A scratch copy of the deck, run with ``ngspice -b`` in signoff's run folder of
+each corner, clocks the latch at 500 MHz while the differential input ramps
+from -6 mV to +6 mV and back over 160 ns. The input at each rising edge and the
+decision it gave show where the decision changes in each direction, in steps
+of about 0.3 mV. The table gives the middle of the two thresholds (offset) and
+half their distance (hysteresis), as seen at the latch input pins.
 
-Hysteresis
-~~~~~~~~~~
+=========  ===================  ===================  ======================
+Corner     Offset, extracted    Hysteresis, extr.    Hysteresis, schematic
+=========  ===================  ===================  ======================
+tt         +0.15 mV             1.0 mV               2.05 mV
+ss_cold    +0.45 mV             0.75 mV              0.25 mV
+ff_hot     -0.2 mV              1.6 mV               2.65 mV
+=========  ===================  ===================  ======================
 
-A slow differential ramp from -3 mV to +3 mV and back, sampled at 500 MHz,
-shows where the decision changes in each direction, in 0.3 mV steps. The
-threshold moves toward the last decision by about 1.0 mV at tt, 0.4 mV at
-ss_cold and at ss, 105 C, 1.62 V, and 1.6 mV at ff_hot. Through the
-preamp's gain this is 0.1 mV to 0.2 mV at the slicer input. Note that the
-trim search can see this hysteresis when the residual offset is small.
+Through the preamp's gain of about 10 this is 0.1 mV to 0.3 mV at the slicer
+input. The trim search can see it when the residual offset is small. The ramp
+was run without mismatch.
 
 Failures met
 ------------
@@ -199,18 +249,38 @@ Failures met
 In the first netlist the StrongARM outputs drove the top NMOS of each NAND
 stack. The source and drain of that device sit at vss in one state of the SR
 latch and near vdd in the other, so the two outputs were loaded differently.
-With 10 mV at the inputs dout never rose in the four measured decisions. The outputs now drive
-the bottom NMOS, whose drain is at vss in both states.
+With 10 mV at the inputs dout never rose in the four measured decisions. The
+outputs now drive the bottom NMOS, whose drain is at vss in both states.
 
-A NAND input PMOS of 2 um gave about 0.345 ns at tt but a hysteresis of
-2.3 mV. As
-the StrongARM outputs fall together, that PMOS starts to pull the low SR node
-up, and its Miller charge slows the output that would change the stored bit.
-With minimum SR devices the hysteresis was below the 0.3 mV step of the ramp.
-The input PMOS is now 1 um, which costs about 20 ps at tt and leaves 1 mV. A
-dummy PMOS gate on the opposite SR node was tried and made the hysteresis
-worse (above 3 mV), probably because the dummy's channel inverts in the state
-where the real device carries no current.
+A NAND input PMOS of 2 um gave a hysteresis of 2.3 mV on the schematic at the
+first sizes. As the StrongARM outputs fall together, that PMOS starts to pull
+the low SR node up, and its Miller charge slows the output that would change
+the stored bit. The first cut used 1 um. The drawn q and qb wiring needs 2 um
+again (1 um, scaled into the extracted netlist, gives 1.04 ns at ss_cold), and
+the wiring on setb and resetb dilutes the Miller charge, so the extracted
+latch shows 1.0 mV at tt. A dummy PMOS gate on the opposite SR node was tried
+on the schematic and made the hysteresis worse (above 3 mV).
+
+The first layout packed the channel tracks by length alone. The extracted
+latch then decided resetb at every edge, because ck coupled 5.7 fF into setb
+and 4.2 fF into resetb, and inp 2.0 fF into resetb against 0.2 fF from inn into
+setb. The tracks are now planned as mirror images.
+
+The first symmetric layout had the SR latch split over both ends of a long row.
+It gave 0.77 ns at tt and 1.45 ns at ss_cold, with about 17 fF on setb and
+resetb and 13 fF on q and qb. At ss_cold the outputs were not fully
+precharged at the next edge and regeneration was slow. The SR latch moved into
+its own group beside the StrongARM, only a few devices keep a guard ring, and
+the devices in the size table above were widened.
+
+With the input ramp the extracted latch first toggled at every edge at
+ss_cold, and the input at the next edge moved by 3 mV to 6 mV with the sign of
+the last decision. Two things caused it. The input tracks ran next to setb,
+resetb and ck with couplings that differed by up to 0.1 fF between inp and
+inn, and the 0.5 um PMOS that precharge fp and fn were so slow against 10 fF of
+wiring that the kick through the input pair's gate-drain capacitance had not
+died away at the next edge. The inputs now run between vss shields, and M9 and
+M10 are 1.5 um.
 
 In batch mode the ``.meas`` results could not be used by ``let`` in the
 ``.control`` block. The measures were moved into the ``.control`` block, and
