@@ -9,10 +9,10 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pudvane_preamp pudvane_latch
 
-.PHONY: main tests unit signoff layout op-table tcq-ss-cold offset-table crossings mismatch-corners dac clean
+.PHONY: main tests unit signoff layout op-table gain-table tcq-ss-cold offset-table crossings mismatch-corners dac clean
 
 # the slicer deciding PRBS7 at typical
-main: $(VENV)/ready
+main: $(VENV)/ready layout
 	signoff sim signoff/pudvane.toml prbs --corner tt --samples 0 --out build/main
 
 tests: unit signoff
@@ -44,27 +44,42 @@ dac:
 
 # recorded runs, kept in doc/records whether they pass or not
 # The offset table reads the trim run even when one of its rows misses, hence the dash.
-op-table: $(VENV)/ready
+op-table: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
-	scripts/record.sh $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner tt,ss_cold,ff_hot --out build/records/op
-	scripts/record.sh -a $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner ff_hot --at vdd=1.62 --out build/records/op_ff_low
-	scripts/record.sh -a $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner ss_cold --at temp=105 --out build/records/op_ss_hot
+	scripts/record.sh $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op preamp_ratio --corner tt,ss_cold,ff_hot --samples 0 --out build/records/op
+	scripts/record.sh -a $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op preamp_ratio --corner tt,ss_cold,ff_hot --samples 0 --schematic --out build/records/op_schematic
+	scripts/record.sh -a $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner ff_hot --at vdd=1.62 --samples 0 --out build/records/op_ff_low
+	scripts/record.sh -a $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner ff_hot --at temp=-40 --at vdd=1.62 --samples 0 --out build/records/op_ff_cold_low
+	scripts/record.sh -a $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op --corner ss_cold --at temp=105 --samples 0 --out build/records/op_ss_hot
 
-tcq-ss-cold: $(VENV)/ready
+# preamp gain from 1 MHz to 250 MHz, the drawn core extracted and its schematic, at the corners and crossings
+gain-table: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
-	scripts/record.sh $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/pudvane.toml latch_tcq --corner ss_cold --out build/records/tcq
+	scripts/record.sh $(RECORDS)/preamp_gain.txt signoff sim signoff/preamp.toml preamp_ac --corner tt,ss_cold,ff_hot --out build/records/gain
+	scripts/record.sh -a $(RECORDS)/preamp_gain.txt signoff sim signoff/preamp.toml preamp_ac --corner tt,ss_cold,ff_hot --schematic --out build/records/gain_schematic
+	@for at in "ss_cold --at temp=105" "ff_hot --at temp=-40 --at vdd=1.62" "ff_hot --at vdd=1.62"; do \
+		set -- $$at; \
+		scripts/record.sh -a $(RECORDS)/preamp_gain.txt signoff sim signoff/preamp.toml preamp_ac --corner $$at --out build/records/gain_crossing || exit 1; \
+		scripts/record.sh -a $(RECORDS)/preamp_gain.txt signoff sim signoff/preamp.toml preamp_ac --corner $$at --schematic --out build/records/gain_crossing_schematic || exit 1; \
+	done
 
-offset-table: $(VENV)/ready
+tcq-ss-cold: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --out build/records/tcq
+	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --schematic --out build/records/tcq_schematic
+	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --at temp=105 --out build/records/tcq_ss_hot
+
+offset-table: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	-scripts/record.sh $(RECORDS)/offset_trim_run.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 --out build/records/offsets
 	scripts/record.sh $(RECORDS)/offset_table.txt python3 -m pudvane.offsets build/records/offsets
 
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/crossings.txt scripts/crossings.sh build/records/crossings
 
 # trim and psrr over 20 samples at the slow and fast corners, then the offset spread against the span
-mismatch-corners: $(VENV)/ready
+mismatch-corners: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	-scripts/record.sh $(RECORDS)/mismatch_corners.txt signoff sim signoff/pudvane.toml trim psrr --corner ss_cold --samples 20 --out build/records/mismatch_ss_cold
 	-scripts/record.sh -a $(RECORDS)/mismatch_corners.txt signoff sim signoff/pudvane.toml trim psrr --corner ff_hot --samples 20 --out build/records/mismatch_ff_hot
@@ -72,3 +87,13 @@ mismatch-corners: $(VENV)/ready
 
 clean:
 	rm -rf build
+
+# operating points, AC and code sweeps of the schematic blocks in the slicer, then at the crossings
+.PHONY: block-tables
+block-tables: $(VENV)/ready
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes preamp_op startup trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/records/blocks
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml trimdac_codes --corner tt --samples 20 -j 2 --out build/records/blocks_mismatch
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/records/blocks_ss_hot
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at temp=-40 --at vdd=1.62 --samples 0 -j 2 --out build/records/blocks_ff_cold_low
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at vdd=1.62 --samples 0 -j 2 --out build/records/blocks_ff_hot_low

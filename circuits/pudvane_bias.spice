@@ -13,20 +13,19 @@ XRVBN ibias vbn sky130_fd_pr__res_generic_po w=0.5 l=46
 * two repeated reference units, so that the ratio of 2 matches unit by unit
 XMNP1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNP2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W=40 L=0.5: one tenth of the preamp tail. nf=2 gives the tail's 20 um fingers, which
-* brings the 10x ratio within 2 % where 10 um fingers lost 5 %
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* W=80 L=1: the preamp tail divided by 12.5, in the tail's 10 um fingers so that the ratio holds
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * vbg branch, 20 uA
-* one finger of the vbp diode, 20 uA
-XMPG vbg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* half of the vbp diode, 20 uA
+XMPG vbg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * W=40 L=2 nf=4: half of a gate-network sink, finger for finger, 1 uA per square keeps it near weak inversion
 XMNG vbg vbg vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * vcm replica, 20 uA
-* 12 kohm drops 0.24 V, which leaves the preamp tail 50 mV over its Vdsat at ff_hot, where poly is low
-XRCM vdd cmtop sky130_fd_pr__res_generic_po w=0.5 l=110.5
-* W=15.5 L=0.35: the input device scaled by 20/181, body on its own source like the input pair.
+* 13 kohm drops 0.26 V, which leaves the preamp tail 80 mV over its Vdsat at ff_hot, where poly is low
+XRCM vdd cmtop sky130_fd_pr__res_generic_po w=0.5 l=120
+* W=15.5 L=0.35: the input device scaled by 20/240, body on its own source like the input pair.
 * One finger tracks the input pair's 10 um fingers better than two of 7.75 um
 XMPCM vcm vcm cmtop cmtop sky130_fd_pr__pfet_01v8 w=15.5 l=0.35 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
 * reference unit, 20 uA

@@ -5,21 +5,21 @@ These three blocks sit around the preamplifier. The termination and test mux
 (``pudvane_rxterm``) bring the pads to the preamp input, the bias block
 (``pudvane_bias``) turns the 20 uA reference into every mirror voltage and the
 input common mode, and the trim DAC (``pudvane_trimdac``) steers 31 unit
-currents between the preamp outputs. Every device is a kit device
+currents between the preamp's gate nodes. Every device is a kit device
 (``nfet_01v8``, ``pfet_01v8``, ``res_generic_po``), every MOSFET has junction
 areas, and the nets that matter carry estimated wire loads (``Cw*`` capacitors
 to vss). The DAC netlist is typed out by ``scripts/gen_trimdac.py`` and must be
 regenerated, not edited.
 
-All figures below come from the schematics, simulated in ngspice 45. They were
-made by scratch testbenches that are not part of the project, and each table
-names its deck. Every deck loads the kit with ``.lib`` from
-``sky130.lib.spice`` (section tt, ss or ff) and sets the temperature and vdd.
-For ss_cold and ff_hot it also includes the kit's high or low resistor and
-capacitor parameters, because the specification's corners move the passives
-with the transistors. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 105 C, low
-resistance and capacitance).
+Every figure below comes from the schematics of these three blocks, simulated in
+ngspice 45 inside the whole slicer, where the drawn preamp and latch are their
+extracted netlists. ``make block-tables`` runs the benches through
+``records/blocks.toml`` and keeps their output in
+``doc/records/block_tables.txt``, and each table names its bench. The decks
+drive the pads from 50 ohm sources through 10 nF, as the slicer benches do, and
+set the code and ``test_en`` through logic buffers. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot
+(ff, 1.98 V, 105 C, low resistance and capacitance).
 
 Bias
 ----
@@ -27,25 +27,26 @@ Bias
 The reference current is sunk by an NMOS diode of W=4 L=1, the unit to which
 every NMOS mirror in the slicer is ratioed. Its voltage reaches the ``vbn``
 port through 5 kohm of poly. The mirror gates draw no DC, so ``vbn`` equals the
-diode voltage, and the resistor and the gate load of the preamp and DAC filter
-pin noise above 13.9 MHz at tt (11.9 MHz at ss_cold, 15.8 MHz at ff_hot, scratch
-deck ``vbnf``, an .ac current on the ``ibias`` pin with the termination, preamp
-and DAC in place). Two repeated W=4 L=1 units pull 40 uA from the ``vbp``
-diode, and one finger of that diode feeds 20 uA into the ``vbg`` diode. There
-is no feedback amplifier and no start-up circuit, because the reference current
-alone sets every branch.
+diode voltage, and the resistor and the gate load on ``vbn`` filter noise on
+the ``ibias`` pin. Since the DAC moved to ``vbg``, that load is only the bleeds
+and the block's own three units, so the filter corner now sits near 60 MHz.
+Two repeated W=4 L=1 units pull 40 uA from the ``vbp`` diode, and half of that
+diode feeds 20 uA into the ``vbg`` diode. There is no feedback amplifier and no
+start-up circuit, because the reference current alone sets every branch.
 
-The ``vbp`` diode has the preamp tail's 20 um fingers and the ``vbg`` diode has
-the gate-network sinks' 10 um fingers, so both mirror finger for finger. The
-input common mode comes from a replica of one input device at the same current
-density. From vdd, 12 kohm drops about 0.24 V at 20 uA, then a diode-connected
-PMOS of W=15.5 L=0.35 (one finger, like the input pair's 10 um fingers) with its
-body on its own source sets ``vcm`` one Vsg lower, and a W=4 L=1 unit sinks the
-20 uA. The drop puts the replica's source close to the preamp tail voltage and
-leaves the tail 77 mV over its Vdsat at ff_hot, where the poly is low. We
-decouple ``vcm`` with a PMOS gate capacitor to vdd. Its channel stays inverted
-at every corner because vdd - vcm is the resistor drop plus one Vsg, and it
-keeps ``vcm`` moving with vdd like the input pair's n-well.
+The ``vbp`` diode has the preamp tail's length (L=1) and 10 um fingers, and
+the ``vbg`` diode has the gate-network sinks' 10 um fingers, so both mirror
+finger for finger. The input common mode comes from a replica of one input
+device at the same current density. From vdd, 13 kohm drops about 0.25 V at
+20 uA, then a diode-connected PMOS of W=15.5 L=0.35 (one finger, like the input
+pair's 10 um fingers) with its body on its own source sets ``vcm`` one Vsg
+lower, and a W=4 L=1 unit sinks the 20 uA. The drop puts the replica's source
+close to the preamp tail voltage and leaves the tail 87 mV over its Vdsat at
+ff_hot, where the poly is low. We decouple ``vcm`` with a PMOS gate capacitor
+to vdd. Its channel stays inverted at every corner because vdd - vcm is the
+resistor drop plus one Vsg, and it keeps ``vcm`` moving with vdd like the input
+pair's n-well. An NMOS gate to vss would sit at ``vcm``, 0.19 V at ss_cold,
+where it is barely inverted and loses most of its capacitance.
 
 .. list-table:: Bias devices
    :header-rows: 1
@@ -63,20 +64,20 @@ keeps ``vcm`` moving with vdd like the input pair's n-well.
      - nfet 4/1 each
      - 2 x 20 uA into the ``vbp`` diode, repeated units for matching
    * - XMPD
-     - pfet 40/0.5, nf=2
-     - ``vbp`` diode at 40 uA, a tenth of the preamp tail
+     - pfet 80/1, nf=8
+     - ``vbp`` diode at 40 uA, the preamp tail over 12.5
    * - XMPG
-     - pfet 20/0.5
-     - one finger of XMPD, 20 uA into the ``vbg`` diode
+     - pfet 40/1, nf=4
+     - half of XMPD, 20 uA into the ``vbg`` diode
    * - XMNG
      - nfet 40/2, nf=4
      - ``vbg`` diode, half of a gate-network sink (80/2, nf=8), 1 uA per square
    * - XRCM
-     - poly 0.5 x 110.5
-     - 12 kohm, about 0.24 V above the replica
+     - poly 0.5 x 120
+     - 13 kohm, about 0.25 V above the replica
    * - XMPCM
      - pfet 15.5/0.35
-     - input-device replica scaled by 20/181, one finger
+     - input-device replica scaled by 20/240, one finger
    * - XMNCM
      - nfet 4/1
      - 20 uA sink of the replica
@@ -84,14 +85,18 @@ keeps ``vcm`` moving with vdd like the input pair's n-well.
      - pfet 20/6, nf=2 each
      - ``vcm`` decoupling, 1.5 to 1.7 pF
 
-The operating point below was taken with single mirror loads of the sizes that
-the preamp and DAC use, with their drains held by sources (NMOS drains at
-0.5 V, DAC unit at 0.8 V). The preamp tail load has its drain either on the
-replica's source voltage, where the real tail sits, or at vdd/2. The input-device
-row is a 140/0.35 device (nf=14) with its gate on ``vcm``, its source on the
-replica's source and its drain on ``vcm``, as in the replica.
+Bench ``bias_op`` takes the operating point of the slicer at mid code, so every
+mirror gate, the replica's load and the decoupling capacitor are the real ones.
+The currents are the drain currents of the block's own diodes and sinks, and
+the supply current adds the 20 uA reference to the three branches from vdd.
+Each margin is Vds less Vdsat, in magnitude, of a mirror output whose drain is
+not on its own gate. The decoupling is the gate capacitance of XMCM1 and XMCM2 at the
+operating point, and the filter corner is the frequency at which the .ac
+transfer from the ``ibias`` pin to ``vbn`` has fallen by 3 dB. The tail margin
+comes from bench ``preamp_op`` in the same record. The currents of the mirrors
+inside the preamp are listed in the preamp notes.
 
-.. list-table:: Bias operating point (schematic, scratch deck ``bias_final``)
+.. list-table:: Bias operating point (schematic, benches bias_op and preamp_op, ``make block-tables``)
    :header-rows: 1
 
    * - Figure
@@ -103,105 +108,89 @@ replica's source and its drain on ``vcm``, as in the replica.
      - 0.819
      - 0.742
    * - ``vbp`` (V)
-     - 0.727
-     - 0.422
-     - 1.053
+     - 0.691
+     - 0.400
+     - 1.001
    * - ``vbg`` (V)
-     - 0.629
+     - 0.628
      - 0.683
-     - 0.573
+     - 0.571
    * - ``vcm`` (V)
-     - 0.531
-     - 0.204
-     - 0.887
+     - 0.512
+     - 0.186
+     - 0.868
    * - Drop across XRCM (V)
+     - 0.254
+     - 0.269
      - 0.235
-     - 0.250
-     - 0.217
    * - Supply current with the reference (uA)
-     - 99.5
+     - 99.2
      - 95.4
-     - 102.3
+     - 101.4
    * - ``vbp`` diode current (uA)
-     - 39.8
-     - 38.5
-     - 40.8
-   * - ``vbg`` diode current (uA)
-     - 20.1
-     - 18.8
-     - 21.3
-   * - Replica branch current (uA)
-     - 19.6
-     - 18.2
-     - 20.2
-   * - Boost tail nfet 5.6/1 (uA)
-     - 28.0
-     - 27.9
-     - 28.1
-   * - Bleed sink nfet 16.5/1, nf=2 (uA)
-     - 85.8
-     - 87.4
-     - 84.7
-   * - DAC unit nfet 1.6/7 (uA)
-     - 1.51
-     - 1.53
-     - 1.50
-   * - Gate-network sink nfet 80/2, nf=8 (uA)
      - 39.7
-     - 36.7
-     - 42.2
-   * - Preamp tail pfet 400/0.5, nf=20, drain at the replica's source (uA)
-     - 358
-     - 343
-     - 368
-   * - Preamp tail margin over Vdsat, same drain (mV)
-     - 112
-     - 145
-     - 77
-   * - Preamp tail, drain at vdd/2 (uA)
-     - 392
-     - 371
-     - 410
-   * - Input device at the replica's bias (uA)
-     - 181
-     - 170
-     - 186
+     - 38.4
+     - 40.7
+   * - ``vbg`` diode current (uA)
+     - 19.9
+     - 19.0
+     - 20.6
+   * - Replica branch current (uA)
+     - 19.5
+     - 18.0
+     - 20.2
+   * - Margin of XMNP1, XMNP2 (mV)
+     - 515
+     - 258
+     - 789
+   * - Margin of XMPG (mV)
+     - 1050
+     - 834
+     - 1268
+   * - Margin of the replica sink XMNCM (mV)
+     - 337
+     - 44
+     - 657
+   * - Preamp tail margin, bench preamp_op (mV)
+     - 121
+     - 147
+     - 87
+   * - ``vcm`` decoupling (pF)
+     - 1.63
+     - 1.73
+     - 1.50
+   * - ``ibias`` to ``vbn`` filter corner (MHz)
+     - 59.0
+     - 50.5
+     - 66.1
 
-The block draws 0.18 mW at tt with the reference included. At ss_cold the
-replica sink has only 0.20 V across it and carries 9 % less than the
-reference, and the two NMOS units that feed ``vbp`` lose 4 % at 0.42 V of drain
-voltage. The gate-network sink follows the ``vbg`` diode, so it is 8 % low at
-ss_cold. The PMOS gate capacitor gives 1.62, 1.72 and 1.48 pF at tt, ss_cold
-and ff_hot, where an NMOS one of the same area to vss gives 1.44, 0.52 and
-1.78 pF (scratch deck ``cap``, .ac at 10 MHz with the gate at that corner's
-``vcm``).
+The block draws 99 uA at tt with the reference included, 0.18 mW. At ss_cold
+``vcm`` falls to 0.19 V, so the replica sink keeps only 44 mV over its Vdsat
+and carries 10 % less than the reference. The two NMOS units that feed ``vbp``
+lose 4 % there at 0.40 V of drain voltage, and the ``vbg`` diode, which the
+gate-network sinks and the DAC units copy, runs 5 % low.
 
-Start-up was simulated with the supply ramped from 0 to vdd in 1 us and a
-3 us run (scratch deck ``bias_start``). The loads are the gates of the boost
-tail, the two bleeds, the two gate-network sinks and the 31 DAC units (as one
-device of the same area), the preamp tail into 2 kohm, and 500 fF on ``vcm``. The reference was either a constant 20 uA from vdd or one
-ramped with the supply. The settling time counts from the supply at 95 %
-(950 ns) until every output stays within 2 mV of its final value. Every output
-ends at its operating-point value.
+Start-up
+~~~~~~~~
 
-.. list-table:: Start-up (schematic, scratch deck ``bias_start``)
+The project's bench ``startup``, in the same record, ramps the supply from 0 to
+vdd in 1 us with the reference current ramped with it and the pads open. The
+settling time counts from the supply at 95 % until ``vcm``, ``vbp``, ``vbn``
+and ``vbg`` stay within 5 mV of their final values, the preamp outputs within
+10 mV and their difference within 2 mV. The bias block has no loop of its own,
+so it starts with its reference.
+
+.. list-table:: Start-up of the slicer (schematic blocks, bench startup, ``make block-tables``)
    :header-rows: 1
 
-   * - Reference
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Constant, slowest output
-     - 117 ns (``vcm``)
-     - 48 ns (``vbp``, ``vcm``)
-     - 115 ns (``vcm``)
-   * - Ramped with the supply, slowest output
-     - 102 ns (``vcm``)
-     - 123 ns (``vcm``)
-     - 53 ns (``vbn``)
-
-Figures near 48 ns are mostly the end of the ramp itself, which comes 50 ns
-after the 95 % point. ``vbp`` follows vdd and always reads 48 to 49 ns.
+   * - Settling time after the supply reaches 95 % (ns)
+     - 72.5
+     - 87.5
+     - 64.3
 
 Termination and test mux
 ------------------------
@@ -210,7 +199,7 @@ Two 50 ohm poly resistors (w=3, l=3.05) run from the pads to ``vcm``. In
 normal operation (``test_en`` low) series transmission gates pass each pad to
 the preamp input. In test mode they open and shunt gates tie ``inp`` and
 ``inn`` to ``vcm``. A transistor inverter inside the block makes ``test_en_b``.
-Because ``vcm`` is 0.20 to 0.89 V, the NMOS side of each gate carries nearly
+Because ``vcm`` is 0.19 to 0.87 V, the NMOS side of each gate carries nearly
 all the signal and the PMOS side is kept small.
 
 .. list-table:: Termination devices
@@ -230,7 +219,7 @@ all the signal and the PMOS side is kept small.
      - series PMOS, conducts only near ff_hot
    * - XMHNP, XMHNN
      - nfet 2/0.15
-     - shunt NMOS, holds a 250 fF gate load at DC
+     - shunt NMOS, holds the preamp's gate load at DC
    * - XMHPP, XMHPN
      - pfet 1/0.15
      - shunt PMOS, minimum useful width
@@ -238,12 +227,17 @@ all the signal and the PMOS side is kept small.
      - nfet 1/0.15, pfet 2/0.15
      - ``test_en`` inverter for about 0.1 pF of gate load, static signal
 
-The testbench (scratch deck ``rx``) takes ``vcm`` from the bias block, drives the
-pads from 50 ohm sources through 10 nF, and loads ``inp`` and ``inn`` with
-250 fF each. The on-resistance is taken from a 1 kHz .ac current into ``inp``.
-The loss and bandwidth are of ``inp - inn`` against ``padp - padn``.
+Bench ``rxterm_ac`` runs the block inside the slicer, so ``vcm`` comes from
+the bias block and ``inp`` and ``inn`` carry the drawn preamp's input pair. The
+series gates carry no DC, so their on-resistance is 1/gds of the NMOS and the
+PMOS together at zero Vds, and the shunt resistance in test mode is read the
+same way. The termination is the differential impedance at the pads at
+100 MHz. Loss and bandwidth are of ``inp - inn`` against ``padp - padn``. For
+the test-mode isolation only ``padp`` is driven, because a differential drive
+of the symmetric netlist cancels the feedthrough exactly. It is the pad voltage
+over ``inp - inn`` at 250 MHz.
 
-.. list-table:: Termination and mux (schematic, scratch deck ``rx``)
+.. list-table:: Termination and mux (schematic, bench rxterm_ac, ``make block-tables``)
    :header-rows: 1
 
    * - Figure
@@ -251,169 +245,157 @@ The loss and bandwidth are of ``inp - inn`` against ``padp - padn``.
      - ss_cold
      - ff_hot
    * - Series on-resistance (ohm)
-     - 46.6
-     - 33.4
-     - 78.1
+     - 40.4
+     - 28.0
+     - 69.9
    * - Differential termination at 100 MHz (ohm)
-     - 99.9
-     - 109.6
-     - 93.0
+     - 99.5
+     - 109.0
+     - 92.8
    * - Loss, pads to inputs, 250 MHz (dB)
-     - 0.002
-     - 0.001
-     - 0.005
+     - 0.075
+     - 0.079
+     - 0.120
    * - Bandwidth, pads to inputs (GHz)
-     - 11.5
-     - 15.9
-     - 7.1
+     - 8.7
+     - 11.4
+     - 5.6
    * - Test mode, shunt resistance to ``vcm`` (ohm)
-     - 739
-     - 519
-     - 1069
-
-In test mode ``inp`` and ``inn`` sit at ``vcm`` within the simulator's
-tolerance. The pad-to-input feedthrough in test mode reads below -110 dB, but
-this comes from the perfectly symmetric netlist and differential drive, so we
-do not quote it as an isolation figure.
+     - 623
+     - 417
+     - 939
+   * - Test mode, isolation at 250 MHz, one pad driven (dB)
+     - 69.8
+     - 70.1
+     - 66.6
 
 Trim DAC
 --------
 
-Each of the 31 units is an NMOS sink of W=1.6 L=7 on ``vbn`` with its own pair
-of NMOS switches (W=0.5 L=0.15). Bit k owns 2^k units. A unit whose bit is high
-sinks from ``outn``, otherwise from ``outp``, so code c sinks c units from
-``outn`` and 31 - c from ``outp``, and ``v(outp) - v(outn)`` rises with the
-code. The differential current is (2c - 31) units. Every bit has its own
-inverter for the complement, NMOS 0.42 um for bits 0 to 2, 0.84 um for bit 3
-and 1.68 um for bit 4, with the PMOS twice as wide. The switch that is on works
-as a cascode of its unit.
+The DAC trims at the preamp's gate nodes. Each of the 31 units is an NMOS sink of
+W=1.4 L=5 on ``vbg`` with its own pair of NMOS switches (W=0.42 L=0.15). Bit k
+owns 2^k units. A unit whose bit is high sinks from ``gn``, otherwise from
+``gp``, so code c sinks c units from ``gn`` and 31 - c from ``gp``. A lower
+``gn`` lowers ``outn`` through the follower, so ``v(outp) - v(outn)`` rises with
+the code and the input-referred threshold falls, as before. Every bit has its
+own inverter for the complement, NMOS 0.42 um for bits 0 to 2, 0.84 um for bit
+3 and 1.68 um for bit 4, with the PMOS twice as wide.
 
-By geometry the unit is 1/17.5 of the W=4 L=1 diode, and the long channel's
-lower threshold brings it to about 1.5 uA at every corner. The unit is sized at
-ss_cold, where the preamp's gm1 is highest and the step referred to the input
-is smallest. The long channel also gives 11.2 um2 of gate for matching.
+We first trimmed at the outputs, with units of 1.5 uA. There a code moved each
+follower's current by (2c - 31) Iu/2, up to 23 uA of the follower's 53 uA, and
+at codes far from a part's own best code one half of the boost loop passed one
+(7 bistable codes in one of 20 samples at tt). A gate-node current reaches the
+input through (gm4/gm1)/(gm5 - gm7), so a unit of about 0.3 uA does the same
+trim, and the follower currents now move only by the boost pair's share of the
+output swing.
 
-The testbench (scratch deck ``dac``) takes ``vbn`` from the bias block, holds
-both outputs at 1.15 V with voltage sources, sets the code bits from sources at
-0 or vdd, and steps the code from 0 to 31 with one operating point each. The
-step is two units, and the DNL is each step over two units less one. The input
-rows divide the code-0 current and the step by the gm1 of M1, which scratch
-deck ``gm1`` reads from the preamp at code 16 with the termination, bias and DAC
-in place. This is a first-order figure that leaves out the load.
+A half unit (W=1.4 L=10) sits on ``gn`` in normal mode and moves to ``gp`` in
+test mode, driven by ``test_en``. That raises every threshold by half a step
+while the self-test searches. The search keeps the largest code at which the
+chain still reads negative, which truncates, and with the half step it lands on
+the code nearest zero instead. The trim bench runs in normal mode, so its best
+code is the one that the part uses.
 
-.. list-table:: Trim DAC at 1.15 V outputs (schematic, scratch decks ``dac`` and ``gm1``)
+The step referred to the input follows (gm4/gm1)/(gm5 - gm7) and roughly halves
+from ff_hot to ss_cold, because gm1 and gm5 - gm7 rise in the cold while the
+follower current falls. The span is limited by the preamp rather than by the
+DAC. A part that is balanced against an input offset Vos has equal outputs, so
+its followers carry If + gm1 Vos/2 and If - gm1 Vos/2, and the boost loop at
+that point, r0^2/(1 - (gm1 Vos/2 If)^2) with r0 near 0.75, reaches one, by this
+first-order estimate, at about 14 mV at ss_cold, 23 mV at tt and 29 mV at ff_hot. Near that edge the
+threshold step shrinks. With units of W=1.9 (span +/-27 mV at tt) the end
+codes compressed to a step of 0.4 mV at tt and turned non-monotonic in 10 of 20
+mismatch samples. That range follows the corners as the step does, so we
+size the unit at about 0.85 of it, W=1.4. The span at ss_cold is then
++/-13 mV where +/-16 mV was the first aim, which still holds 3 sigma
+of the untrimmed offset (about 8 mV).
+
+Step and span below come from the trim bench (``signoff sim signoff/pudvane.toml
+trim --corner CORNER --samples 0``), which sweeps the preamp threshold at all 32
+codes. The step is the mean over the codes, and at mid code it is about 25 %
+larger than that.
+
+.. list-table:: Trim DAC at the gate nodes (schematic, bench trim)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - Unit current (uA)
-     - 1.519
-     - 1.526
-     - 1.510
-   * - Step (uA)
-     - 3.04
-     - 3.05
-     - 3.02
-   * - Differential current, code 0 (uA)
-     - -47.08
-     - -47.31
-     - -46.80
-   * - Code 15 (uA)
-     - -1.52
-     - -1.53
-     - -1.51
-   * - Code 16 (uA)
-     - 1.52
-     - 1.53
-     - 1.51
-   * - Code 31 (uA)
-     - 47.08
-     - 47.31
-     - 46.80
-   * - Worst DNL, no mismatch (LSB)
-     - below 1e-4
-     - below 1e-4
-     - below 1e-4
-   * - Worst DNL, 20 mismatch seeds (LSB)
-     - 0.118
-     - 0.137
-     - 0.105
-   * - Unit current over the 20 seeds (uA)
-     - 1.46 to 1.60
-     - 1.46 to 1.62
-     - 1.46 to 1.58
-   * - gm1 at code 16 (mS)
-     - 2.33
-     - 2.62
-     - 2.07
-   * - Span at the input, code 0 to 31 (mV)
-     - +/-20.2
-     - +/-18.1
-     - +/-22.6
    * - Step at the input (mV)
-     - 1.30
-     - 1.17
-     - 1.46
-
-Every code sweep was monotonic. With the outputs at 1.1, 1.3 and 1.5 V instead
-of 1.15 V the unit current moves by at most 0.2 % (scratch deck ``dacv``), which
-covers the 1.21 to 1.26 V at which deck ``gm1`` finds the preamp outputs. The
-mismatch runs load the kit's tt_mm, ss_mm and ff_mm sections and use ngspice
-seeds 1 to 20 on the same bench (bias block included). The worst DNL falls at
-the mid-scale step (15 to 16) in about half of the seeds and at the 7 to 8 or
-23 to 24 step in most others. These are not the signoff samples, which the
-project's own trim bench covers.
+     - 1.43
+     - 0.85
+     - 1.73
+   * - Span at the input (mV)
+     - +/-22.2
+     - +/-13.2
+     - +/-26.8
 
 Corner crossings
 ----------------
 
-The bias, DAC and termination decks were also run at the crossings of the
-specification's ranges and at tt with high and with low resistance and
-capacitance. The two crossings keep the passives of the corner they come from.
+The same decks also run at the crossings of the specification's ranges, each
+keeping the passives of the corner that it comes from. The resistor and
+capacitor corners against the transistor ones (the passive crossings of ``make
+crossings``) are not run with these benches.
 
-.. list-table:: Crossings (schematic, scratch decks ``bias_final``, ``dac`` and ``rx``)
+.. list-table:: Crossings (schematic, benches bias_op, rxterm_ac and trimdac_codes, ``make block-tables``)
    :header-rows: 1
 
    * - Figure
      - ss, 105 C, 1.62 V
      - ff, -40 C, 1.62 V
-     - tt, high R and C
-     - tt, low R and C
+     - ff, 105 C, 1.62 V
    * - ``vcm`` (V)
-     - 0.403
-     - 0.312
-     - 0.497
-     - 0.560
-   * - Preamp tail margin over Vdsat (mV)
-     - 160
-     - 75
-     - 147
-     - 83
-   * - DAC unit current (uA)
-     - 1.436
-     - 1.619
-     - 1.519
-     - 1.519
+     - 0.379
+     - 0.298
+     - 0.517
+   * - Margin of the replica sink XMNCM (mV)
+     - 163
+     - 159
+     - 306
    * - Series on-resistance (ohm)
-     - 67.5
-     - 24.0
-     - 43.8
-     - 49.4
+     - 59.8
+     - 18.9
+     - 66.4
    * - Differential termination at 100 MHz (ohm)
-     - 124.7
-     - 81.7
-     - 115.2
-     - 87.2
+     - 124.2
+     - 81.5
+     - 92.8
+   * - DAC unit current (uA)
+     - 0.246
+     - 0.298
+     - 0.286
+   * - Least DAC unit margin (mV)
+     - 79
+     - 22
+     - 85
+   * - Worst DNL, no mismatch (LSB)
+     - 0.007
+     - 0.039
+     - 0.007
 
-Every DAC sweep at the crossings was monotonic. The termination follows the
-poly, so it is highest with high-resistance poly at 105 C. The
-failures met while sizing these blocks (the series NMOS width and the DAC unit
-spread) are described in Design failures, Other blocks.
+The termination follows the poly, so it is highest with high-resistance poly at
+105 C and lowest with low-resistance poly at -40 C. The failures met while
+sizing these blocks (the series NMOS width and the DAC unit spread) are
+described in Design failures, Other blocks.
 
 Open points
 -----------
 
-- No signoff row covers these three blocks on their own. The specification's
-  start-up row is judged on the whole slicer, which was not run here.
+- No sign-off row covers these three blocks on their own, and CI does not run
+  ``make block-tables``. The specification's start-up row is judged on the
+  whole slicer.
+- At ss_cold the replica sink keeps only 44 mV over its Vdsat and runs 10 %
+  low.
+- The two 50 ohm termination resistors (w=3 l=3.05) mismatch by 2.8 % sigma
+  each in the kit's model, and vcm is fed through about 16 kohm (the replica
+  resistor and diode) with 1.6 pF of decoupling. Data reaching the pads then
+  puts a common-mode current of vx times the difference of the two
+  conductances into vcm at the frequencies that the coupling capacitors pass:
+  6.7 uA for a 10 mV input in a part with a 13 % mismatch (a 3.3 sigma pair,
+  measured at DC), which would move vcm by about 90 to 107 mV between the
+  coupling corner and 4 MHz (an estimate from 16 kohm and 1.6 pF, not
+  simulated). Larger
+  resistors or more vcm decoupling would cut it. No row covers it yet, and
+  the PRBS bench runs without mismatch.

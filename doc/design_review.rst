@@ -2,10 +2,13 @@ Design review
 =============
 
 The architecture (Pudvane slicer architecture) was reviewed twice by reading, against the
-specification. The first review found R1 to R10, the second the cases C1 to C5. Each finding below has its failing case, its severity,
-what was done about it and the run or test that covers it. Runs named ``make X`` keep their
-output in ``doc/records``, and "signoff run" means ``signoff run signoff/pudvane.toml``. All
-figures are from the schematic.
+specification, and its update for the corners and the drawn core once more. The first
+review found R1 to R10, the second the cases C1 to C5, the third Q1 to Q5. Each finding
+below has its failing case, its severity, what was done about it and the run or test that
+covers it. Runs named ``make X`` keep their output in ``doc/records``, and "signoff run"
+means ``signoff run signoff/pudvane.toml``, in which the preamp and the latch are their
+extracted layouts. Figures say whether they come from the schematic or the extracted
+layout.
 
 First review
 ------------
@@ -24,7 +27,7 @@ First review
        thresholds near 1.1 V.
      - serious
      - Complementary preamp: PMOS gate network from vdd with weak-inversion sinks, so the
-       output common mode is vdd - (Vov5 - Vov4). vcm comes from a replica, vdd - 0.24 V -
+       output common mode is vdd - (Vov5 - Vov4). vcm comes from a replica, vdd - 0.26 V -
        Vsg1.
      - ``make op-table``: every saturated device at least 50 mV over Vdsat at tt, ss_cold,
        ff_hot and the crossings.
@@ -70,7 +73,8 @@ First review
    * - R8
      - A .dc sweep follows the symmetric solution of a bistable preamp both ways.
      - moderate
-     - Slow transient triangle of +/-3 mV, 5 us each way, taking the two crossings.
+     - Slow transient triangle of +/-25 mV at the preamp input, 5 us each way, the range
+       that test mode reaches, taking the crossings at five output levels each way.
      - preamp_sweep at every corner.
    * - R9
      - vcm cannot charge large coupling capacitors quickly.

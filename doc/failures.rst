@@ -38,19 +38,56 @@ dropped to 14.3 dB. Narrower followers (W=7) raise the output common mode there 
 M12 back into saturation, which gives 16.0 dB. The case stays as the row
 preamp_gain_ff_low_supply.
 
-**Bistable at far codes.** Over 20 samples at tt, a part can turn bistable at trim codes
-far from its own best code. At such a code the DAC takes enough of one follower's current
-that gm4 on that side falls and its half of the boost loop passes one. The trim bench
-counts these codes (trim_bistable_codes) and chooses among the others. This is still open.
+**Bistable at far codes.** Over 20 samples at tt, a part turned bistable at trim codes far
+from its own best code (7 codes in one of 20 samples, in the trim run of the first cut).
+The DAC sat at the outputs, so a code moved each follower's current by (2c - 31) Iu/2, up to
+23 uA of 53 uA, and at such a code gm4 on one side fell until its half of the boost loop
+passed one. The DAC now steers its units between the gate nodes gp and gn, where a current
+reaches the input through (gm4/gm1)/(gm5 - gm7), so a unit of about 0.3 uA does the same trim
+and the follower currents move only by the boost pair's share of the output swing. The
+stability of every code is judged by the loop gain, the product of the halves, in bench
+loop_gain (rows loop_gain_codes and loop_gain_codes_mismatch), and trim_bistable_codes reads 0
+over 20 samples (sign-off run of the slicer).
+
+**End codes compressed.** With DAC units of W=1.9 at the gate nodes (span about +/-27 mV at
+tt) the threshold step shrank to 0.4 mV at the end codes and turned non-monotonic in 10 of
+20 mismatch samples (single trim runs of the schematic, not kept). A part balanced against
+an input offset Vos carries If +/- gm1 Vos/2 in its followers, and its boost loop reaches one
+near 14 mV at ss_cold and 23 mV at tt. The span is therefore limited by the preamp, and the
+unit is now W=1.4, about 0.85 of that edge. The span at ss_cold is +/-13 mV where +/-16 mV
+was the first aim (see the notes on the other blocks).
+
+**Tail mirror error.** With the tail M9 at L=0.5 against a diode that sees a whole Vsg, the
+tail lost 11 % of its mirror ratio to channel-length modulation, and the error moved with
+temperature, which changed the follower share of the current by 25 % between ss_cold and
+ss at 105 C (preamp_op runs of the schematic, not kept). The tail and the vbp diode are now
+both L=1, in the same 10 um fingers.
+
+**Shelf capacitor.** A PMOS capacitor of 12/0.5 um from each gate node to its own output was
+tried to make up the output pole's droop. It raised the gain at 30 to 100 MHz by 0.9 dB and
+lowered it at 250 MHz by 0.15 dB (ss, 105 C, 1.62 V, single preamp_ac run of the schematic,
+not kept), because above about 30 MHz the gate node is shorted by its own 200 fF and the
+capacitor appears at the output in series with Cg. It was left out, and the DC gain was
+raised instead (see the preamp notes, Gain).
+
+**Self-test truncating.** The SAR keeps the largest code at which the chain still reads
+negative, so its result truncated and the selftest row read 1 LSB, its limit, in one of 8
+samples. A half unit (W=1.4 L=10) now sits on gn in normal mode and moves to gp in test
+mode, which shifts every threshold by about half a step while the search runs, and the
+search rounds. The half unit gives 0.57 of a step rather than 0.5 at tt (0.159 uA against a
+unit of 0.282 uA, trimdac_codes in the record of ``make block-tables``), because the L=10
+device does not halve a L=5 unit exactly.
 
 Other blocks
 ------------
 
-**DAC unit spread.** A W=0.5 L=1 unit gave 1.9 to 2.6 uA over the corners. A long unit
-tracks the W=4 L=1 diode much better, which is why the unit has L=7.
+**DAC unit spread.** In the first cut, with the DAC at the preamp outputs, a W=0.5 L=1 unit
+gave 1.9 to 2.6 uA over the corners. A long unit tracks its diode much better, which is why
+the units have stayed long since (L=5 now that they mirror vbg at the gate nodes).
 
 **Series gate resistance.** A W=10 series NMOS in the termination gave 234 ohm at ff_hot,
-where vcm is highest. W=28 gives 78 ohm.
+where vcm is highest. W=28 brings it under 100 ohm (69.9 ohm at ff_hot in the record of
+``make block-tables``).
 
 **SR latch wiring.** With the StrongARM outputs on the top NMOS of each NAND stack, the load
 on the StrongARM depended on the stored bit and dout never rose in the four decisions. The
@@ -76,6 +113,18 @@ fallback gave a wrong one. The benches were rerun once the latch existed.
 command's ngspice settings, about 17 times as many iterations as without its HSPICE
 compatibility mode, with the same operating point. We now sweep the full span only once
 and sweep every later code over five points around its predicted threshold.
+
+**Termination mismatch pulling vcm.** In the first sign-off run with the DAC at the gate
+nodes, the trim bench found no code that balances the preamp in one of 20 samples at tt
+(sample 19). Its DC sweeps drove the pads from sources tied to vcm, so the termination's
+mismatch, 53.3 against 46.6 ohm in that sample (the kit gives these resistors 2.8 % sigma
+each), put vx times the difference of the two conductances into vcm, 6.7 uA at 10 mV, and
+vcm's 16 kohm replica moved it by 107 mV. Beyond -30 mV the replica diode turned off and
+vcm ran to 2.5 V. The product's input is AC-coupled and its source puts no common-mode
+current into vcm, so the benches now drive the pads from a floating source behind 50 ohm a
+side. The same sample then gives best code 18 and 0.66 mV after trim (the trim command run by
+hand on that sample's netlist, not kept). The common-mode current itself stays open for the
+data's low-frequency content (see the notes on the other blocks, Open points).
 
 **d_cosim bridges.** With different low and high thresholds on the clock's adc_bridge,
 Icarus saw two edges on every slow crossing and the search ended after 98 clocks. Both

@@ -12,14 +12,66 @@ node is gm5 - gm7, which is small, so the follower's output impedance rises abov
 cancels part of the follower conductance, and the DC gain is gm1/(gm4 - gm2L + gds).
 
 The output common mode is vdd - Vsg5 + Vsg4. Both are PMOS thresholds without body effect,
-so it follows vdd and the process, and sits about 0.57 V below vdd (1.23 V at tt). The input common mode
-vcm comes from the bias block's replica, vdd - 0.24 V - Vsg1, which leaves about 0.23 V across
-the tail. Bleed sinks MB1, MB2 take most of the input pair's current, because the gain needs
-gm1 near 5 gm4 and so the followers may carry only about 0.3 of it.
+so it follows vdd and the process, and sits about 0.57 V below vdd (1.23 V at tt). The input
+common mode vcm comes from the bias block's replica, vdd - 0.26 V - Vsg1, which leaves about
+0.26 V across the tail. Bleed sinks MB1, MB2 take most of the input pair's current, because
+the gain needs gm1 near 7 gm4 and so the followers may carry only about 0.2 of it.
 
-The gate nodes gp and gn are ports of the block, left open at the top level, so that the
-ratio bench can reach them. There is no added gate capacitor: the gates of M5 and M8 and the
-sink drains make Cg.
+The gate nodes gp and gn are ports of the block. The trim DAC steers its units between them
+(see the notes on the other blocks), and the ratio bench reaches them there. There is no
+added gate capacitor: the gates of M5 and M8, the sink drains and the DAC switches make Cg.
+
+Gain
+----
+
+The DC gain is gm1/(gm4 - gm2L + gds), where gds collects the follower's own gds and the
+input pair's, which at ss, 105 C, 1.62 V are 27 uS and 90 uS against gm4 of 380 uS. The
+first cut lost 2.3 to 2.5 dB between 1 MHz and 250 MHz to the output pole, and its DC gain
+was only 17.4 dB at that crossing. We raised the DC gain in three steps:
+
+- the tail went from 357 uA to 476 uA, with the input pair widened to 180 um so that gm1/Id
+  stays near 13, and the bleeds took the extra current;
+- the DAC left the outputs, which removed its switches and wire from the output nodes and
+  stopped it from moving the follower currents;
+- the boost tail M12 moved from vbn to vbg. vbg comes from the PMOS side like the tail, so
+  when the tail runs 4 % low at ss_cold the boost current falls with the follower current,
+  and gm2L/gm4 spreads over 0.66 to 0.77 instead of 0.62 to 0.79. That let us set the boost
+  tail for a higher ratio at the hot corners.
+
+The tail M9 is L=1, with the vbp diode also L=1 and in the same 10 um fingers. At L=0.5 the
+tail lost 11 % of its mirror ratio to channel-length modulation (it sees 0.26 V where the
+diode sees a Vsg), and that error changed with temperature, which moved the follower share
+of the current by 25 % between ss_cold and ss, 105 C.
+
+The output capacitance is about 120 fF per side on the schematic, and 90 fF of it belongs to
+the input pair's drains (0.5 fF per micron of width). A wider or longer input pair therefore
+buys DC gain but loses it again at 250 MHz.
+
+A gate-to-output capacitor (the shelf) does not help at 250 MHz. Each gate node holds about
+200 fF to ground, so above about 30 MHz the gate node is shorted and a capacitor C_go from gp
+to outp appears at the output in series with Cg. It lowers the output conductance by
+gm4 C_go/Cg and adds about C_go of output capacitance, and the ratio of the two, gm4/(w Cg),
+is close to one at 250 MHz. A PMOS capacitor of 12/0.5 um from each gate node to its output
+raised the gain at 30 to 100 MHz by 0.9 dB and lowered it at 250 MHz by 0.15 dB (ss, 105 C,
+1.62 V, with the extracted budget added). The design has none.
+
+The table gives the gain of bench preamp_ac on the schematic, made by
+``signoff sim signoff/pudvane.toml preamp_ac --corner CORNER --samples 0`` (with
+``--at temp=105`` on ss_cold, ``--at temp=-40 --at vdd=1.62`` and ``--at vdd=1.62`` on ff_hot
+for the crossings).
+
+=================== ========== ================ ========
+Condition           1 MHz, dB  least to 250 MHz Peaking
+=================== ========== ================ ========
+tt                  21.92      20.05            0.20
+ss_cold             22.71      20.38            0.11
+ff_hot              21.51      19.64            0.22
+ss, 105 C, 1.62 V   20.24      18.04            0.14
+ff, -40 C, 1.62 V   22.60      21.05            0.16
+ff, 105 C, 1.62 V   20.83      19.04            0.18
+=================== ========== ================ ========
+
+The drawn block's own figures, on its extracted netlist, are in the Layout section below.
 
 Devices
 -------
@@ -27,51 +79,53 @@ Devices
 ============ =================== ======= ==============================================
 Device       W/L (um), fingers   Current Reason
 ============ =================== ======= ==============================================
-M9           400/0.5, 20         357 uA  10x the vbp diode, saturates with 0.24 V across
-M1, M2       140/0.35, 14        178 uA  gm1/Id near 13, 49 um2 for matching
-M3, M4       7/0.15, 2           53 uA   low threshold buys M1 its Vsd, gm4/Id near 8.6
-M5, M6       10/2                24 uA   Vsg5 about 0.3 V over Vsg4, 20 um2
-M7, M8       6.5/2               16 uA   0.65 of M5, 13 um2
+M9           1000/1, 100         476 uA  12.5x the vbp diode, L=1 against its CLM error
+M1, M2       180/0.35, 18        238 uA  gm1/Id near 13, 63 um2 for matching
+M3, M4       7/0.15, 2           49 uA   low threshold buys M1 its Vsd, gm4/Id near 9
+M5, M6       10/2                27 uA   Vsg5 about 0.3 V over Vsg4, 20 um2
+M7, M8       6.5/2               18 uA   0.65 of M5, 13 um2
 M10, M11     80/2, 8             39 uA   1 uA per square saturates near 0.1 V, 160 um2
-M1L, M2L     12/0.25, 2          13 uA   gm2L/gm4 near 0.7
-M12          5.6/1               28 uA   fixed share of the reference
-MB1, MB2     16.5/1, 2           90 uA   take the input pair's current past the follower
+M1L, M2L     12/0.25, 2          15 uA   gm2L/gm4 near 0.7
+M12          60/2, 6             29 uA   1.5x the vbg diode, follows the tail's side
+MB1, MB2     32/1, 4             174 uA  take the input pair's current past the follower
 ============ =================== ======= ==============================================
 
-The currents are those of the operating point at tt, from the preamp_op bench.
+The currents are those of the operating point at tt and mid code (pairs averaged). The block
+and the bias draw 0.72 mA at tt.
 
 Operating point
 ---------------
 
-The table gives |Vds| - |Vdsat| of every saturated device in mV, from ``make op-table``
-(bench preamp_op, schematic). The crossings are ff at 105 C and 1.62 V, and ss at 105 C and
-1.62 V.
+The table gives |Vds| - |Vdsat| of every saturated device in mV at mid code, from bench
+preamp_op (schematic, ``--samples 0``). The crossings are ss at 105 C and 1.62 V, ff at
+-40 C and 1.62 V, and ff at 105 C and 1.62 V.
 
-======== ===== ======= ====== ============== ==============
-Device   tt    ss_cold ff_hot ff, 105 C,     ss, 105 C,
-                              1.62 V         1.62 V
-======== ===== ======= ====== ============== ==============
-M9       103   130     73     67             145
-M1       224   89      400    347            105
-M2       218   83      394    341            99
-M3, M4   1031  1035    977    689            850
-M5, M6   1075  1186    947    943            965
-M7, M8   1072  1183    944    940            962
-M10, M11 308   94      537    199            175
-M1L      701   761     632    585            633
-M2L      693   753     623    577            626
-M12      292   241     312    62             160
-MB1, MB2 1044  1038    1009   711            859
-======== ===== ======= ====== ============== ==============
+======== ===== ======= ====== ============ ============ ============
+Device   tt    ss_cold ff_hot ss, 105 C,   ff, -40 C,   ff, 105 C,
+                              1.62 V       1.62 V       1.62 V
+======== ===== ======= ====== ============ ============ ============
+M9       120   147     87     168          80           81
+M1       222   91      397    109          294          347
+M2       212   85      385    101          285          337
+M3, M4   1018  1020    966    833          883          675
+M5, M6   1076  1188    948    967          1167         945
+M7, M8   1069  1182    939    960          1160         937
+M10, M11 294   79      526    161          99           183
+M1L      703   758     636    632          717          587
+M2L      690   749     620    621          705          574
+M12      362   296     396    238          212          146
+MB1, MB2 1027  1018    995    830          893          694
+======== ===== ======= ====== ============ ============ ============
 
-Every device keeps at least 50 mV. The tightest are the input pair at ss_cold, the tail at
-ff_hot and the boost tail M12 at ff with the low supply.
+Every device keeps at least 79 mV. The tightest are the sinks and the input pair at ss_cold
+and the tail at ff with the low supply.
 
 Offset
 ------
 
-The offset table (``make offset-table``) takes each device's threshold spread over the 20
-mismatch samples of the trim bench at tt and multiplies it by the device's sensitivity. The
+The offset table below is the record of the first cut (``make offset-table`` at commit
+f8aec30), before the tail, the input pair and the DAC changed. It takes each device's
+threshold spread over the 20 mismatch samples of the trim bench at tt and multiplies it by the device's sensitivity. The
 sensitivity is the input offset per mV of threshold shift at mid code, found by moving that
 device's threshold in the part without mismatch. Its record reads:
 
@@ -99,10 +153,88 @@ in the notes on the other blocks.
 Stability
 ---------
 
-The load loop and the gate loop both stay at about 0.7 of one over every corner and sample
-(preamp_ratio). Under mismatch the two halves of the boost loop differ a lot, because a small
-output imbalance steers the boost tail, so the bench takes the square root of the product of
-the halves' ratios, which is the loop's own figure. The preamp_kick bench steps the code by
-one LSB and finds a ring ratio near 0.03. The open weakness is at trim codes far from a
-part's own best code. There the DAC takes so much of one follower's current that its half of
-the boost loop passes one, and the preamp turns bistable. The trim bench counts those codes.
+The gate loop stays at 0.65 over every corner (preamp_ratio) and the load loop at 0.67 to
+0.78 (the square root of the product of the halves). The worst is ss_cold, where the
+followers carry the least current.
+
+The trim DAC acts at the gate nodes, so a code moves each follower's current only through
+the boost pair's share of the output swing, (gm2L - gds) times the output change, instead
+of by the whole DAC current. No code then lifts the loop. Bench loop_gain judges every
+code by the loop gain, the product of the halves' ratios (gm1L/gm3)(gm2L/gm4), at the code's
+own operating point with the inputs at vcm. One half's ratio alone reads well above one at
+the end codes while the product falls, so it is the wrong test. The worst of the 32 codes is
+0.52 at tt, 0.60 at ss_cold and 0.52 at ff_hot, each at code 15 (row loop_gain_codes, at
+most 0.85). The preamp_kick bench steps the code by one LSB and the step at the outputs
+settles without overshoot (ring ratio 0 at the three corners).
+
+Layout
+------
+
+The core is drawn by ``layout/pudvane_preamp.tcl``. It places the kit's device generators,
+each as its own subcell, and wires them with plain boxes. Every W, L and finger count sits
+in the table at the top of the script, and the placement follows from them, so a new size
+is only a change of numbers there. We build it from the project root with::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pudvane_preamp.tcl
+
+which writes ``build/layout/pudvane_preamp.mag`` with one ``.mag`` per generator cell, and
+``pudvane_preamp.gds``. The script exits non-zero when Magic's full rule set, latch-up rules
+included, finds an error.
+
+.. image:: layout_preamp.png
+
+From the top the block holds the gate-network quad, the NMOS ring with a follower on each
+side of it, the input pair and the tail. Each group is centred on the vertical axis.
+
+============================= ===============================================================
+Group                         Drawn as
+============================= ===============================================================
+M1, M2                        ABBA over BAAB, units of 4, 5, 4 and 5 fingers in the same order
+                              in both rows, a dummy finger at each end of each row, one n-well
+                              at tail
+M3, M4                        one n-well each, tied to its own output, beside the NMOS ring
+M5 to M8                      one n-well at vdd, diodes above and cross pair below, each gate
+                              column shared by the two devices on that gate node
+M10, M11                      ABAB over BABA with dummies, in the NMOS ring
+M1L, M2L, MB1, MB2            ABAB with dummies, bleeds at the ends of the same row
+M12                           on the axis between the sinks and the boost row
+M9                            ten units of ten fingers in rows of two, right under the pair
+============================= ===============================================================
+
+With 18 fingers a device, four equal units are not possible. The 4, 5, 4, 5 order puts nine
+fingers of each device in each row, and M1 and M2 have the same centroid in both directions.
+The outputs run up from the pair to the boost row on metal3 beside the axis, and leave the
+cell side by side on metal4 at the right edge, in the gap between the ring and the pair.
+The pair's source and drain stripes carry no metal1 and are contacted only under their
+straps. With metal1 over every stripe Magic found about 13 fF more from each output to the
+tail. A tap row crosses the NMOS ring between the sinks and the boost tail, and the tail's
+well has one between each pair of rows, because the latch-up rules want every diffusion
+within 15 um of a tap.
+
+The drawn core passes ``signoff run signoff/preamp.toml`` (DRC in Magic and KLayout, LVS,
+extraction and the gain row). The least gain from 1 MHz to 250 MHz on the extracted core
+and on the schematic, from ``signoff sim signoff/preamp.toml preamp_ac --corner C``, with
+``--schematic`` for the second column. The two crossings run at ss_cold with
+``--at temp=105`` and at ff_hot with ``--at vdd=1.62``.
+
+============================= ============ ============
+Corner                        Extracted    Schematic
+============================= ============ ============
+tt                            18.57 dB     19.87 dB
+ss_cold                       19.09 dB     20.48 dB
+ff_hot                        18.11 dB     19.48 dB
+ss, 105 C, 1.62 V             16.74 dB     18.13 dB
+ff, 105 C, 1.62 V             17.62 dB     18.92 dB
+============================= ============ ============
+
+The layout costs 1.3 dB to 1.4 dB at every corner. The extracted wiring capacitance, summed
+over every coupling capacitor on the net in ``build/extracted/pudvane_preamp.spice``, is
+42 fF on each output and 30 fF on each gate node, above the budget of 25 fF and 8 fF. About 12 fF of each output is the pair's own finger geometry, the drain
+stripe beside its source stripe and its gate across every finger, and the sinks' drain
+stripes beside their gates give gp and gn 8 fF to vbg. In the schematic 10 fF more on each
+output costs 0.26 dB at tt, while 5 fF more on each gate node costs less than 0.01 dB.
+
+``tests/faults/layout_input_pair.patch`` leaves the outer source stripe of one pair unit
+off its strap, and LVS finds the extra device. ``tests/faults/boost_diodes.patch`` wires the
+boost pair as two diodes in the schematic and in the layout script alike, so LVS still
+matches and the extracted gain falls to about 11 dB.

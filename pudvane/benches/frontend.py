@@ -14,7 +14,7 @@ LEAVES = """\
 Xterm vdd vss padp padn inp inn vcm test_en pudvane_rxterm
 Xbias vdd vss ibias vbp vbn vbg vcm pudvane_bias
 Xpre vdd vss inp inn outp outn gp gn vbp vbn vbg pudvane_preamp
-Xdac vdd vss outp outn vbn code0 code1 code2 code3 code4 pudvane_trimdac
+Xdac vdd vss gp gn vbg test_en code0 code1 code2 code3 code4 pudvane_trimdac
 Xlatch vdd vss outp outn clk dout doutb pudvane_latch
 """
 
@@ -49,7 +49,7 @@ def code_sources(vdd):
 
 
 def chain_deck(corner, title, sources):
-    """Front end with DC-coupled sources on vcm and the given clock, test and code sources.
+    """Front end with a floating DC source at the pads and the given clock, test and code sources.
 
     The subcircuit instances stand in the same order in every such deck, so that one seed draws the
     same mismatch in each, and the trim and self-test runs see the same part.
@@ -63,10 +63,12 @@ Vss vss 0 0
 Iref vdd ibias 20u
 
 {LEAVES}
-* 50 ohm sources riding on vcm, vx across the preamp input
+* floating 2 vx behind 50 ohm a side, about vx across the preamp input
+* The product's input is AC-coupled, so its source puts no common-mode current into vcm. A floating
+* source keeps that true at DC, where sources tied to vcm would push the termination's mismatch
+* current, vx times the difference of the two conductances, into vcm's 16 kohm replica.
 Vx vx 0 dc 0
-Esp srcp 0 vol='v(vcm) + v(vx)'
-Esn srcn 0 vol='v(vcm) - v(vx)'
+Ex srcp srcn vx 0 2
 Rsp srcp padp 50
 Rsn srcn padn 50
 

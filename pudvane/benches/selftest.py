@@ -69,10 +69,11 @@ def main():
             raise spice.SimulationError("the self-test did not finish with done high")
         code = round(found["found_code"])
         frontend.set_code(session, code, corner.vdd)
-        session.ask("alter vx dc = 0\nop")
+        session.ask(f"alter vx dc = 0\nalter Vtest dc = {corner.vdd}\nop")
         static_output = session.value("v(outp) - v(outn)")
     # Same seed and the same instance order should give the same part in both runs, which we check here
-    # through the preamp output at the found code.
+    # through the preamp output at the found code. Both are taken in test mode, where the DAC's half
+    # unit has moved to gp.
     if abs(static_output - found["final_output"]) > AGREEMENT:
         raise spice.SimulationError(f"the two runs disagree on the preamp output at code {code}: "
                                     f"{1e3 * static_output:.2f} mV and {1e3 * found['final_output']:.2f} mV")

@@ -4,21 +4,22 @@ Pudvane is a 500 Mb/s NRZ data slicer for the receive path of a SKY130 optical-l
 decides a 10 mV differential input on the 1.8 V supply that it shares with the clock-recovery
 logic. The input is terminated in 100 ohm, amplified by a band-pass preamplifier with an
 active-inductor load and a gain-boost pair, and sampled once a bit by a StrongARM latch with
-an SR output latch. A 5-bit current DAC at the preamp outputs cancels the offset, and in test
-mode the inputs are shorted to their common mode while the self-test logic searches the trim
-code.
+an SR output latch. A 5-bit current DAC at the preamp's gate nodes cancels the offset, and in
+test mode the inputs are shorted to their common mode while the self-test logic searches the
+trim code.
 
 ```
  padp ─┬─ 50 ─┬─ 50 ─┬─ padn          test_en
        │     vcm     │                  │
        └── mux (TG) ─┴── inp/inn ── PREAMP ── outp/outn ── STRONGARM ── SR ── dout, doutb
-            test: inp = inn = vcm       │  ▲                 ▲ clk (500 MHz, 125 MHz in test)
-                                        │  └ TRIMDAC ◄ dac_code[4:0] ◄ self-test logic / trim[4:0]
+            test: inp = inn = vcm       │ gp/gn              ▲ clk (500 MHz, 125 MHz in test)
+                                        └─ TRIMDAC ◄ dac_code[4:0] ◄ self-test logic / trim[4:0]
        BIAS ◄ ibias (20 uA): vcm, tail, boost-tail, gate-network and DAC currents
 ```
 
-This is the first cut: every analog block is a transistor-level schematic, and the self-test
-logic runs beside them in ngspice through d_cosim. Nothing is drawn yet, and the real-number
+The preamp and the latch are drawn in Magic Tcl from the kit's device generators, and every
+row of the slicer runs on their extracted netlists. The termination, bias and trim DAC stay
+schematics. The self-test logic runs beside them in ngspice through d_cosim. The real-number
 model, the logic testbench and the logic's flow are still to come (see signoff/pending).
 
 ## Results
@@ -55,8 +56,9 @@ pending list with the parts that are not built yet.
 ## Running it
 
 The sign-off command `signoff` is a tool that this project needs, beside ngspice 45, Icarus
-Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`. It judges every row of the specification;
-only a run whose last line reads SIGNOFF PASS is signed off. While rows are open, a run ends
+Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. It judges every row of the specification, and
+for the drawn preamp and latch also DRC, LVS and extraction; only a run whose last line reads
+SIGNOFF PASS is signed off. While rows are open, a run ends
 in SIGNOFF OPEN, and every open row stands in `signoff/pending`.
 
 The main job, the slicer deciding PRBS7 at typical:
@@ -68,9 +70,11 @@ in `signoff/`:
 
     make tests
 
-Both make a Python environment in `build/venv` from `requirements.txt` first. The longer
-runs (`make op-table`, `make tcq-ss-cold`, `make offset-table`, `make crossings`) keep
-their output, passing or not, in `doc/records`.
+Both make a Python environment in `build/venv` from `requirements.txt` first, and draw the
+preamp and the latch into `build/layout` with Magic (`make layout`). The longer runs
+(`make op-table`, `make tcq-ss-cold`, `make offset-table`, `make crossings`,
+`make mismatch-corners`, `make block-tables`) keep their output, passing or not, in
+`doc/records`.
 
 ## Layout of the project
 
@@ -80,7 +84,9 @@ their output, passing or not, in `doc/records`.
 | bench | plain ngspice decks of the benches |
 | pudvane | measurement code and the command benches (Python, numpy) |
 | rtl | the self-test logic in SystemVerilog |
-| scripts | the trim DAC's netlist generator and the recorded-run helpers |
-| signoff | the configuration, the locked limits and the pending list |
+| layout | Magic Tcl scripts of the drawn preamp and latch |
+| scripts | the trim DAC's netlist generator, the layout picture and the recorded-run helpers |
+| signoff | the configurations, the locked limits and the pending list |
+| crossings, records | configurations for recorded runs that CI does not make |
 | tests | pytest tests, their cases and the planted faults |
 | doc | design notes, the design review, the design failures and the recorded runs |
