@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pudvane_preamp pudvane_latch
 
-.PHONY: main tests unit signoff layout op-table gain-table tcq-ss-cold offset-table crossings mismatch-corners dac clean
+.PHONY: main tests unit signoff layout op-table gain-table tcq-ss-cold latch-ramp offset-table crossings mismatch-corners dac clean
 
 # the slicer deciding PRBS7 at typical
 main: $(VENV)/ready layout
@@ -69,6 +69,12 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --schematic --out build/records/tcq_schematic
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --at temp=105 --out build/records/tcq_ss_hot
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold --samples 20 --out build/records/tcq_mismatch
+
+# the latch's threshold and hysteresis from a slow ramp, extracted and schematic
+latch-ramp: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --out build/records/ramp
+	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --schematic --out build/records/ramp_schematic
 
 offset-table: $(VENV)/ready layout
 	mkdir -p $(RECORDS)

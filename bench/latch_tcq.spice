@@ -34,7 +34,9 @@ Rsn sn inn 5k
 Cinp inp vss 30f
 Cinn inn vss 30f
 
-Xdut vdd vss inp inn clk dout doutb pudvane_latch
+* the latch on its own supply source, for its power
+Vdl vdd vdl 0
+Xdut vdl vss inp inn clk dout doutb pudvane_latch
 
 * next stage and wire
 Xff vss dout vss vss vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
@@ -44,7 +46,7 @@ Cwdoutb doutb vss 10f
 
 .control
 set num_threads=1
-save clk dout vdd xfe.outp xfe.outn
+save clk dout vdd xfe.outp xfe.outn vdl#branch
 
 * input common mode from the preamp's operating point
 op
@@ -70,6 +72,11 @@ let delays[2] = d3
 let delays[3] = d4
 let tcq_ns = 1e9*vecmax(delays)
 print tcq_ns
+
+* latch power over the four decisions, dout toggling every cycle, the worst data pattern
+meas tran ilatch avg i(vdl) from=2.5n to=10.5n
+let power_uw = 1e6*ilatch*v(vdd)[0]
+print power_uw
 quit
 .endc
 .end
