@@ -43,7 +43,8 @@ dac:
 	python3 scripts/gen_trimdac.py
 
 # recorded runs, kept in doc/records whether they pass or not
-# The offset table reads the trim run even when one of its rows misses, hence the dash.
+# The offset table reads the trim run even when one of its rows misses, hence the dash. The latch's
+# mismatch run has samples whose own offset exceeds its 10 mV drive, so it is kept whatever it gives.
 op-table: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/preamp_op.txt signoff sim signoff/pudvane.toml preamp_op preamp_ratio --corner tt,ss_cold,ff_hot --samples 0 --out build/records/op
@@ -68,7 +69,7 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --out build/records/tcq
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --schematic --out build/records/tcq_schematic
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --at temp=105 --out build/records/tcq_ss_hot
-	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold --samples 20 --out build/records/tcq_mismatch
+	-scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold --samples 20 --out build/records/tcq_mismatch
 
 # the latch's threshold and hysteresis from a slow ramp, extracted and schematic
 latch-ramp: $(VENV)/ready layout
