@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pudvane_preamp pudvane_latch
 
-.PHONY: main tests unit signoff layout op-table gain-table tcq-ss-cold latch-ramp offset-table crossings mismatch-corners dac clean
+.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners dac clean
 
 # the slicer deciding PRBS7 at typical
 main: $(VENV)/ready layout
@@ -63,6 +63,14 @@ gain-table: $(VENV)/ready layout
 		scripts/record.sh -a $(RECORDS)/preamp_gain.txt signoff sim signoff/preamp.toml preamp_ac --corner $$at --out build/records/gain_crossing || exit 1; \
 		scripts/record.sh -a $(RECORDS)/preamp_gain.txt signoff sim signoff/preamp.toml preamp_ac --corner $$at --schematic --out build/records/gain_crossing_schematic || exit 1; \
 	done
+
+# extracted wiring capacitance on the nets that set the preamp's gain and the latch's delay
+wiring: layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/wiring.txt signoff extract signoff/preamp.toml pudvane_preamp
+	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_preamp.spice outp outn gp gn tail inp inn boost
+	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/latch.toml pudvane_latch
+	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_latch.spice ck setb resetb tail q qb fp fn ckb inp inn
 
 tcq-ss-cold: $(VENV)/ready layout
 	mkdir -p $(RECORDS)

@@ -121,8 +121,8 @@ same length on each track. inp and inn are each symmetric on their own, and
 each runs between two vss shields.
 
 ``signoff extract signoff/latch.toml pudvane_latch`` writes the extracted
-netlist in a few seconds. It holds 134 fF of wiring capacitance in all. The
-nets that set the delay carry:
+netlist in a few seconds. The nets that set the delay carry, summed over every
+capacitor on the net (record of ``make wiring``):
 
 ===========================  ==============
 Net                          Wiring (fF)
@@ -136,9 +136,7 @@ ckb                          8.0
 inp, inn                     3.5, 2.9
 ===========================  ==============
 
-Between the members of a pair, the coupling to any third net differs by about
-0.1 fF at most (setb and resetb to ck, 0.77 and 0.67 fF). inp carries 0.6 fF more
-to vss than inn, which only slows its source a little.
+inp carries 0.6 fF more than inn, which only slows its source a little.
 
 Testbench
 ---------

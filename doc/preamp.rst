@@ -55,23 +55,29 @@ is close to one at 250 MHz. A PMOS capacitor of 12/0.5 um from each gate node to
 raised the gain at 30 to 100 MHz by 0.9 dB and lowered it at 250 MHz by 0.15 dB (ss, 105 C,
 1.62 V, with the extracted budget added). The design has none.
 
-The table gives the gain of bench preamp_ac on the schematic, made by
-``signoff sim signoff/pudvane.toml preamp_ac --corner CORNER --samples 0`` (with
-``--at temp=105`` on ss_cold, ``--at temp=-40 --at vdd=1.62`` and ``--at vdd=1.62`` on ff_hot
-for the crossings).
+The table gives the gain of bench preamp_ac on the schematic and on the extracted layout, from
+the record of ``make gain-table`` (``signoff sim signoff/preamp.toml preamp_ac``, with
+``--schematic`` for the schematic, ``--at temp=105`` on ss_cold and ``--at temp=-40 --at
+vdd=1.62`` and ``--at vdd=1.62`` on ff_hot for the crossings). The latch load in that
+configuration is its schematic.
 
-=================== ========== ================ ========
-Condition           1 MHz, dB  least to 250 MHz Peaking
-=================== ========== ================ ========
-tt                  21.92      20.05            0.20
-ss_cold             22.71      20.38            0.11
-ff_hot              21.51      19.64            0.22
-ss, 105 C, 1.62 V   20.24      18.04            0.14
-ff, -40 C, 1.62 V   22.60      21.05            0.16
-ff, 105 C, 1.62 V   20.83      19.04            0.18
-=================== ========== ================ ========
+=================== ========== ================ ======== ================ ========
+Condition           1 MHz, dB  least to 250 MHz Peaking  least to 250 MHz Peaking
+                               schematic, dB    dB       extracted, dB    dB
+=================== ========== ================ ======== ================ ========
+tt                  21.80      19.98            0.19     18.64            0.18
+ss_cold             22.76      20.44            0.10     19.04            0.10
+ff_hot              21.40      19.58            0.21     18.17            0.20
+ss, 105 C, 1.62 V   20.29      18.09            0.13     16.70            0.13
+ff, -40 C, 1.62 V   22.47      20.96            0.14     19.82            0.14
+ff, 105 C, 1.62 V   20.76      18.99            0.17     17.66            0.16
+=================== ========== ================ ======== ================ ========
 
-The drawn block's own figures, on its extracted netlist, are in the Layout section below.
+The 1 MHz gain is that of the schematic. On the schematic the least gain holds 17.5 dB or more
+at every corner and crossing. The drawn block loses 1.3 to 1.4 dB of it, and at ss, 105 C,
+1.62 V it keeps 16.70 dB against the limit of 16 dB. The passive crossings of ``make
+crossings`` (the whole slicer, preamp and latch extracted) give 19.79 dB at ss with low
+resistance and capacitance and 17.79 dB at ff with high resistance and capacitance.
 
 Devices
 -------
@@ -212,27 +218,17 @@ well has one between each pair of rows, because the latch-up rules want every di
 within 15 um of a tap.
 
 The drawn core passes ``signoff run signoff/preamp.toml`` (DRC in Magic and KLayout, LVS,
-extraction and the gain row). The least gain from 1 MHz to 250 MHz on the extracted core
-and on the schematic, from ``signoff sim signoff/preamp.toml preamp_ac --corner C``, with
-``--schematic`` for the second column. The two crossings run at ss_cold with
-``--at temp=105`` and at ff_hot with ``--at vdd=1.62``.
-
-============================= ============ ============
-Corner                        Extracted    Schematic
-============================= ============ ============
-tt                            18.57 dB     19.87 dB
-ss_cold                       19.09 dB     20.48 dB
-ff_hot                        18.11 dB     19.48 dB
-ss, 105 C, 1.62 V             16.74 dB     18.13 dB
-ff, 105 C, 1.62 V             17.62 dB     18.92 dB
-============================= ============ ============
+extraction and the gain row at tt, ss_cold and ff_hot). The extracted gain at the corners and
+crossings stands in the table of the Gain section above.
 
 The layout costs 1.3 dB to 1.4 dB at every corner. The extracted wiring capacitance, summed
-over every coupling capacitor on the net in ``build/extracted/pudvane_preamp.spice``, is
-42 fF on each output and 30 fF on each gate node, above the budget of 25 fF and 8 fF. About 12 fF of each output is the pair's own finger geometry, the drain
-stripe beside its source stripe and its gate across every finger, and the sinks' drain
-stripes beside their gates give gp and gn 8 fF to vbg. In the schematic 10 fF more on each
-output costs 0.26 dB at tt, while 5 fF more on each gate node costs less than 0.01 dB.
+over every capacitor on the net in ``build/extracted/pudvane_preamp.spice`` (record of ``make
+wiring``), is 41.6 fF on outp, 41.2 fF on outn and 30.1 and 30.2 fF on gp and gn, above the
+architecture's budget of 25 fF and 8 fF. Part of each output's share is the pair's own
+finger geometry, the drain stripe beside its source stripe and its gate across every finger,
+and the sinks' drain stripes beside their gates give gp and gn part of theirs to vbg. The
+budget is the architecture's, not a row of the specification, and the gain row holds with
+this wiring at every corner, so the miss stands here as an open point of the layout.
 
 ``tests/faults/layout_input_pair.patch`` leaves the outer source stripe of one pair unit
 off its strap, and LVS finds the extra device. ``tests/faults/boost_diodes.patch`` wires the
