@@ -85,9 +85,10 @@ latch-ramp: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --out build/records/ramp
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --schematic --out build/records/ramp_schematic
 
+# The table names the preamp's devices as the schematic does, so its trim run is of the schematic.
 offset-table: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
-	-scripts/record.sh $(RECORDS)/offset_trim_run.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 --out build/records/offsets
+	-scripts/record.sh $(RECORDS)/offset_trim_run.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 --schematic --out build/records/offsets
 	scripts/record.sh $(RECORDS)/offset_table.txt python3 -m pudvane.offsets build/records/offsets
 
 crossings: $(VENV)/ready layout
