@@ -48,9 +48,12 @@ First review
    * - R4
      - A 0.6 ns tt latch scales to 1.3 ns at ss_cold.
      - serious
-     - The latch has its own clock buffer and a skewed second stage. It reaches 0.65 ns at
-       ss_cold.
-     - latch_tcq at every corner, ``make tcq-ss-cold``, ``make crossings``.
+     - The latch has its own clock buffer and a skewed second stage. It reaches 0.46 ns at
+       ss_cold on its schematic and 0.89 ns on its extracted layout, with the preamp's own
+       output common mode.
+     - latch_tcq at every corner on the extracted latch (``signoff run
+       signoff/latch.toml``), ``make tcq-ss-cold``, ``make crossings``. Mismatch is run
+       in ``make tcq-ss-cold`` but is not a row: 5 of 20 samples never toggle at 10 mV.
    * - R5
      - A code chosen from the preamp alone ignores the latch offset.
      - serious
@@ -67,8 +70,10 @@ First review
    * - R7
      - The step 2 Iu/gm1 follows gm1/Id, so a span sized at tt shrinks at ss_cold.
      - moderate
-     - Iu is sized at ss_cold. With gm1 of 2.3 mS at tt rather than the 5 mS of the architecture's budget, that
-       is 1.5 uA, not 2.5 uA.
+     - Iu is sized at ss_cold. The DAC now steers its units between the gate nodes, where
+       a unit of about 0.28 uA gives a step of 1.43 mV at tt and 0.85 mV at ss_cold. The
+       span at ss_cold is +/-13 mV, limited by the boost loop rather than by the DAC
+       (see the notes on the other blocks).
      - trim prints step_mv and span_mv at every corner.
    * - R8
      - A .dc sweep follows the symmetric solution of a bistable preamp both ways.

@@ -168,78 +168,81 @@ Results
 
 ``signoff run signoff/latch.toml`` ends in SIGNOFF PASS: zero DRC errors in
 Magic and KLayout, LVS with 29 devices and 7 ports matching, and the tcq row
-met at every corner on the extracted layout. The corner rows below were made
-by::
-
-    signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot -j 2
-
-with ``--schematic`` added for the schematic column. The crossing rows add
-``--at temp=105`` to ss_cold, and ``--at vdd=1.62`` (and ``--at temp=-40``) to
-ff_hot.
+met at every corner on the extracted layout. The corner rows below come from
+the record of ``make tcq-ss-cold`` (``signoff sim signoff/latch.toml latch_tcq
+--corner tt,ss_cold,ff_hot``, with ``--schematic`` for the schematic column, and
+ss_cold with ``--at temp=105``). The ff crossings come from the record of
+``make crossings``, where the preamp and the latch are both extracted.
 
 =====================  ========  ======  ========  =============  ==============
 Corner                 vdd (V)   T (C)   cm (V)    tcq schematic  tcq extracted
 =====================  ========  ======  ========  =============  ==============
-tt                     1.80      27      1.202     0.309 ns       0.566 ns
-ss_cold                1.62      -40     1.159     0.457 ns       0.887 ns
-ff_hot                 1.98      105     1.207     0.248 ns       0.441 ns
-ss, hot, low supply    1.62      105     1.045                    0.827 ns
-ff, hot, low supply    1.62      105     0.905                    0.685 ns
-ff, cold, low supply   1.62      -40     1.032                    0.638 ns
+tt                     1.80      27      1.209     0.309 ns       0.565 ns
+ss_cold                1.62      -40     1.166     0.456 ns       0.888 ns
+ff_hot                 1.98      105     1.215     0.247 ns       0.441 ns
+ss, hot, low supply    1.62      105     1.054                    0.823 ns
+ff, hot, low supply    1.62      105     0.911                    0.675 ns
+ff, cold, low supply   1.62      -40     1.036                    0.633 ns
 =====================  ========  ======  ========  =============  ==============
 
 The specification's limit is 1.0 ns at every corner. The extracted latch misses
-the targets of 0.4 ns at tt and 0.85 ns at ss_cold, by 0.17 ns and 0.04 ns.
-The common mode is taken from the preamp schematic as it stands, so these
+the architecture's targets of 0.4 ns at tt and 0.85 ns at ss_cold, by 0.17 ns
+and 0.04 ns. The common mode is the preamp's own at each corner, so these
 figures move when the preamp does.
 
-The row is judged without mismatch. Six mismatch samples of the extracted
-latch (``--samples 6``) give 0.55 ns to 0.76 ns at tt, but 0.84 ns to 1.35 ns
-at ss_cold, where two of the six miss 1.0 ns. The input pair of 6/0.15 a side
-has an offset of roughly 5 mV sigma, which takes much of the 10 mV overdrive
-of this bench. In the slicer, with 10 mV at the pads, the preamp's gain of
-about 10 puts some 100 mV at the latch, and the trim takes out the latch's
-share of the offset.
+Mismatch
+~~~~~~~~
+
+The row is judged without mismatch. The same record holds 20 mismatch samples
+of the extracted latch at tt and at ss_cold. In 5 of the 20 at each corner dout
+never toggles, because the sample's own offset exceeds the bench's 10 mV drive,
+so those samples give no delay. The input pair of 6/0.15 a side therefore has
+an offset of roughly 9 mV sigma at the latch input. In the slicer the preamp's
+gain of about 8 puts some 80 mV at the latch for 10 mV at the pads, and the trim
+takes out the latch's share of the offset. The trim bench measures that share
+in every sample (latch_share_mv, -0.9 to 1.2 mV at the slicer input over 20
+samples at tt in the record of ``make offset-table``). A delay under mismatch
+with an overdrive of 10 mV beyond each sample's own offset is not run.
 
 Power
 ~~~~~
 
-The latch was supplied through its own 0 V source in a scratch copy of the
-extracted deck at each corner, and the current was averaged from 2.5 ns to
-10.5 ns, while dout toggles every cycle at 500 MHz. This is the worst data
-pattern.
+The latch_tcq deck supplies the latch through its own 0 V source and averages
+its current from 2.5 ns to 10.5 ns, while dout toggles every cycle at 500 MHz,
+the worst data pattern (power_uw in the record of ``make tcq-ss-cold``).
 
-=========  ==========
-Corner     Power (uW)
-=========  ==========
-tt         353
-ss_cold    276
-ff_hot     460
-=========  ==========
+=========  ===================  ====================
+Corner     Extracted (uW)       Schematic (uW)
+=========  ===================  ====================
+tt         352                  216
+ss_cold    275                  168
+ff_hot     459                  280
+=========  ===================  ====================
 
-The budget is 0.5 mW.
+The architecture's budget is 0.5 mW.
 
 Threshold and hysteresis
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A scratch copy of the deck, run with ``ngspice -b`` in signoff's run folder of
-each corner, clocks the latch at 500 MHz while the differential input ramps
-from -6 mV to +6 mV and back over 160 ns. The input at each rising edge and the
-decision it gave show where the decision changes in each direction, in steps
-of about 0.3 mV. The table gives the middle of the two thresholds (offset) and
-half their distance (hysteresis), as seen at the latch input pins.
+Bench ``latch_ramp`` (``bench/latch_ramp.spice``) clocks the latch at 500 MHz
+while the differential input ramps from -6 mV to +6 mV and back over 160 ns,
+0.3 mV a clock, with the common mode and source impedance of latch_tcq. The
+input at each rising edge and the decision that it gave show where the decision
+changes on the way up and on the way down. The table gives the middle of the two
+thresholds (offset) and their distance (hysteresis), at the latch input pins,
+from the record of ``make latch-ramp``.
 
 =========  ===================  ===================  ======================
 Corner     Offset, extracted    Hysteresis, extr.    Hysteresis, schematic
 =========  ===================  ===================  ======================
-tt         +0.15 mV             1.0 mV               2.05 mV
-ss_cold    +0.45 mV             0.75 mV              0.25 mV
-ff_hot     -0.2 mV              1.6 mV               2.65 mV
+tt         +0.07 mV             2.01 mV              3.55 mV
+ss_cold    +0.27 mV             2.01 mV              0.55 mV
+ff_hot     -0.25 mV             3.20 mV              5.35 mV
 =========  ===================  ===================  ======================
 
-Through the preamp's gain of about 10 this is 0.1 mV to 0.3 mV at the slicer
-input. The trim search can see it when the residual offset is small. The ramp
-was run without mismatch.
+Through the preamp's gain of about 8 this is 0.25 mV to 0.4 mV at the slicer
+input on the extracted latch. The trim search can see it when the residual
+offset is small. The ramp was run without mismatch.
 
 Failures met
 ------------

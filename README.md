@@ -72,9 +72,9 @@ in `signoff/`:
 
 Both make a Python environment in `build/venv` from `requirements.txt` first, and draw the
 preamp and the latch into `build/layout` with Magic (`make layout`). The longer runs
-(`make op-table`, `make tcq-ss-cold`, `make offset-table`, `make crossings`,
-`make mismatch-corners`, `make block-tables`) keep their output, passing or not, in
-`doc/records`.
+(`make gain-table`, `make op-table`, `make wiring`, `make tcq-ss-cold`, `make latch-ramp`,
+`make offset-table`, `make crossings`, `make mismatch-corners`, `make block-tables`) keep
+their output, passing or not, in `doc/records`.
 
 ## Layout of the project
 
@@ -85,7 +85,7 @@ preamp and the latch into `build/layout` with Magic (`make layout`). The longer 
 | pudvane | measurement code and the command benches (Python, numpy) |
 | rtl | the self-test logic in SystemVerilog |
 | layout | Magic Tcl scripts of the drawn preamp and latch |
-| scripts | the trim DAC's netlist generator, the layout picture and the recorded-run helpers |
+| scripts | the trim DAC's netlist generator, the layout picture, the wiring sums and the recorded-run helpers |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings, records | configurations for recorded runs that CI does not make |
 | tests | pytest tests, their cases and the planted faults |
