@@ -388,6 +388,12 @@ Open points
   whole slicer.
 - At ss_cold the replica sink keeps only 44 mV over its Vdsat and runs 10 %
   low.
+- At ss_cold the gate nodes sit low, and the DAC units keep only 18 mV over
+  their Vdsat behind their switches (22 mV at ff, -40 C, 1.62 V). The units
+  then spread by 5.5 % over the codes without mismatch, and the INL reaches
+  0.12 LSB (bench trimdac_codes in the record of ``make block-tables``). The
+  trim still leaves at most 0.46 mV over 20 samples at ss_cold (record of
+  ``make mismatch-corners``).
 - The two 50 ohm termination resistors (w=3 l=3.05) mismatch by 2.8 % sigma
   each in the kit's model, and vcm is fed through about 16 kohm (the replica
   resistor and diode) with 1.6 pF of decoupling. Data reaching the pads then
