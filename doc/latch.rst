@@ -200,8 +200,9 @@ so those samples give no delay. The input pair of 6/0.15 a side therefore has
 an offset of roughly 9 mV sigma at the latch input. In the slicer the preamp's
 gain of about 8 puts some 80 mV at the latch for 10 mV at the pads, and the trim
 takes out the latch's share of the offset. The trim bench measures that share
-in every sample (latch_share_mv, -0.9 to 1.2 mV at the slicer input over 20
-samples at tt in the record of ``make offset-table``). A delay under mismatch
+in every sample (latch_share_mv, -0.75 to 0.95 mV at ss_cold and -0.95 to
+1.27 mV at ff_hot at the slicer input over 20 samples, preamp and latch
+extracted, in the record of ``make mismatch-corners``). A delay under mismatch
 with an overdrive of 10 mV beyond each sample's own offset is not run.
 
 Power

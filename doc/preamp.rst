@@ -129,32 +129,33 @@ and the tail at ff with the low supply.
 Offset
 ------
 
-The offset table below is the record of the first cut (``make offset-table`` at commit
-f8aec30), before the tail, the input pair and the DAC changed. It takes each device's
-threshold spread over the 20 mismatch samples of the trim bench at tt and multiplies it by the device's sensitivity. The
-sensitivity is the input offset per mV of threshold shift at mid code, found by moving that
-device's threshold in the part without mismatch. Its record reads:
+The offset table below is the record of ``make offset-table``. It runs the trim bench on the
+schematic over 20 mismatch samples at tt, takes each device's threshold spread over those
+samples and multiplies it by the device's sensitivity. The sensitivity is the input offset
+per mV of threshold shift at mid code, found by moving that device's threshold in the part
+without mismatch. Its record reads:
 
 =============== ============ =========== ================
 Device          sigma Vt, mV mV per mV   sigma at input, mV
 =============== ============ =========== ================
-M1, M2          1.10, 0.88   1.0         1.12, 0.88
-M3, M4          5.88, 7.02   0.19        1.13, 1.35
-M5, M6          0.98, 1.38   0.50        0.49, 0.69
-M7, M8          1.76, 1.80   0.33        0.58, 0.60
-M10, M11        0.22, 0.31   2.7         0.58, 0.83
-M1L, M2L        2.30, 2.70   0.14        0.32, 0.38
-MB1, MB2        0.87, 0.88   0.36        0.31, 0.32
-M9, M12         0.29, 1.54   below 0.04  0.01, 0.01
+M1, M2          0.97, 0.77   1.0         1.00, 0.76
+M3, M4          5.92, 7.10   0.14        0.84, 1.01
+M5, M6          0.98, 1.38   0.37        0.36, 0.52
+M7, M8          1.76, 1.80   0.25        0.44, 0.44
+M10, M11        0.22, 0.31   1.8 to 1.9  0.40, 0.60
+M1L, M2L        2.15, 2.56   0.11        0.22, 0.29
+MB1, MB2        0.62, 0.63   0.51 to 0.54 0.31, 0.34
+M9, M12         0.13, 0.31   below 0.05  0.01, 0.01
 =============== ============ =========== ================
 
-The shares add up to 2.83 mV rms, and the preamp threshold at mid code spreads by 2.85 mV
-over the same samples. Note that each sink reaches the input with a gain of about 2.7,
-because its weak-inversion gm is large against gm5 - gm7, which is why the sinks are 160 um2.
-The small followers are now the largest share. The latch adds its own share (1.2 mV rms in
-the same run), so 3 sigma of the whole chain is about 9 mV against a trim span of at least
-+/-19.6 mV in that run. The DAC units are left out of the table. Their DNL over 20 samples is
-in the notes on the other blocks.
+The shares add up to 2.23 mV rms, and the preamp threshold at mid code spreads by 2.30 mV
+over the same samples. Each sink reaches the input with a gain of about 1.9, because its
+weak-inversion gm is large against gm5 - gm7, which is why the sinks are 160 um2. The input
+pair and the small followers are the largest shares. The latch adds its own share, which the
+trim bench measures in every sample, and the untrimmed offset of the whole chain, with the
+preamp and the latch extracted, has 3 sigma of 5.7 mV at ss_cold and 6.3 mV at ff_hot against
+a least span of +/-11.7 mV and +/-25.4 mV over the same 20 samples (record of ``make
+mismatch-corners``). The DAC units are left out of the table.
 
 Stability
 ---------
