@@ -107,7 +107,7 @@ clean:
 
 # operating points, AC and code sweeps of the schematic blocks in the slicer, then at the crossings
 .PHONY: block-tables
-block-tables: $(VENV)/ready
+block-tables: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes preamp_op startup trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/records/blocks
 	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml trimdac_codes --corner tt --samples 20 -j 2 --out build/records/blocks_mismatch

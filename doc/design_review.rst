@@ -173,8 +173,10 @@ are not built yet.
        off the outputs, and the boost tail fed from vbg. A gate-to-output capacitor was
        tried and lowered the gain at 250 MHz, so the design has none (see the preamp
        notes).
-     - preamp_ac at every corner and at the crossings (``make crossings``), on the
-       schematic and on the extracted preamp (``signoff run signoff/preamp.toml``).
+     - preamp_ac at every corner and crossing on the schematic and on the extracted
+       preamp (``make gain-table``: 18.09 dB least on the schematic and 16.70 dB extracted,
+       both at ss, 105 C, 1.62 V), the passive crossings (``make crossings``), and the gain
+       row on the extracted preamp (``signoff run signoff/preamp.toml``).
    * - Q2
      - The model's A0 = gm1/(gm4 - gm2L) leaves out gds and the gate-node capacitance and
        reads 5 to 7 dB high.
