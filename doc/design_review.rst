@@ -93,7 +93,8 @@ First review
      - moderate
      - Code sweeps use operating points, transients are used only for bisections and the
        search.
-     - The whole signoff run takes about 12 minutes on six cores. The run pinned to two
+     - ``make tests`` (the three sign-off runs and the unit tests) took 949 s on eight
+       cores at ef9fb97, with the preamp and the latch extracted. The run pinned to two
        cores has not been made.
 
 Second review
