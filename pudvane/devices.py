@@ -111,3 +111,8 @@ def probe(path, instance, model, parameter):
 def total(path, names, model, parameter):
     """Sum of one parameter over a device's instances, as an ngspice expression."""
     return " + ".join(probe(path, name, model, parameter) for name in names)
+
+
+def gm(found, name, path="xpre"):
+    """Transconductance of one preamp device, summed over its instances, as an ngspice expression."""
+    return f"({total(path, found[name], PREAMP[name].model, 'gm')})"

@@ -54,7 +54,6 @@ def chain_deck(corner, title, sources):
     The subcircuit instances stand in the same order in every such deck, so that one seed draws the
     same mismatch in each, and the trim and self-test runs see the same part.
     """
-    buffers = "".join(f"Xcode{bit} codein{bit} vss vss vdd vdd code{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(CODE_BITS))
     return f"""* {title}
 {corner.includes()}
 * supplies and reference
@@ -74,14 +73,19 @@ Rsn srcn padn 50
 
 {sources}
 Xck clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
-{buffers}{LOADS}
+{code_buffers()}{LOADS}
 .end
 """
 
 
-def code_levels():
-    """DC sources for the code buffers' inputs."""
-    return "".join(f"Vcode{bit} codein{bit} 0 dc 0\n" for bit in range(CODE_BITS))
+def code_levels(code=0, vdd=0.0):
+    """DC sources for the code buffers' inputs, set to one code (all low unless given)."""
+    return "".join(f"Vcode{bit} codein{bit} 0 dc {vdd if code >> bit & 1 else 0}\n" for bit in range(CODE_BITS))
+
+
+def code_buffers():
+    """The logic buffers that drive the code lines, as in the product."""
+    return "".join(f"Xcode{bit} codein{bit} vss vss vdd vdd code{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(CODE_BITS))
 
 
 def set_code(session, code, vdd):

@@ -37,11 +37,8 @@ def worst(gains):
 def main():
     corner = frontend.Corner()
     found = devices.locate(corner.netlist.read_text(), table=LOOP)
-
-    def gm(name):
-        return f"({devices.total('xpre', found[name], LOOP[name].model, 'gm')})"
-
-    product = f"{gm('xm1l')} / {gm('xm3')} * {gm('xm2l')} / {gm('xm4')}"
+    product = (f"{devices.gm(found, 'xm1l')} / {devices.gm(found, 'xm3')}"
+               f" * {devices.gm(found, 'xm2l')} / {devices.gm(found, 'xm4')}")
     gains, outputs = [], []
     with spice.Session(deck(corner), corner.folder, "loop_gain") as session:
         for code in range(2 ** frontend.CODE_BITS):

@@ -13,10 +13,6 @@ MID_CODE = 16
 
 
 def deck(corner, control):
-    codes = "".join(f"Vcode{bit} codein{bit} 0 {corner.vdd if MID_CODE >> bit & 1 else 0}\n"
-                    for bit in range(frontend.CODE_BITS))
-    buffers = "".join(f"Xcode{bit} codein{bit} vss vss vdd vdd code{bit} sky130_fd_sc_hd__buf_2\n"
-                      for bit in range(frontend.CODE_BITS))
     return f"""* Pudvane preamp at its operating point
 {corner.includes()}
 * supplies and reference
@@ -43,7 +39,7 @@ Vck clkin 0 {corner.vdd}
 Xck clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * mid code through the logic's buffers
-{codes}{buffers}
+{frontend.code_levels(MID_CODE, corner.vdd)}{frontend.code_buffers()}
 {frontend.LOADS}
 .control
 set num_threads=1
@@ -54,10 +50,6 @@ quit
 """
 
 
-def gm(found, name):
-    return f"({devices.total('xpre', found[name], devices.PREAMP[name].model, 'gm')})"
-
-
 def ratio_control(found):
     """Device ratios at the operating point, then conductances from test currents."""
     return f"""op
@@ -65,10 +57,10 @@ let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 let gate_cm = (v(gp) + v(gn)) / 2
 let gate_dm = v(gp) - v(gn)
-let load_p = {gm(found, 'xm1l')} / {gm(found, 'xm3')}
-let load_n = {gm(found, 'xm2l')} / {gm(found, 'xm4')}
-let gate_p = {gm(found, 'xm7')} / {gm(found, 'xm5')}
-let gate_n = {gm(found, 'xm8')} / {gm(found, 'xm6')}
+let load_p = {devices.gm(found, 'xm1l')} / {devices.gm(found, 'xm3')}
+let load_n = {devices.gm(found, 'xm2l')} / {devices.gm(found, 'xm4')}
+let gate_p = {devices.gm(found, 'xm7')} / {devices.gm(found, 'xm5')}
+let gate_n = {devices.gm(found, 'xm8')} / {devices.gm(found, 'xm6')}
 
 alter Iop dc = 1e-6
 alter Ion dc = 1e-6
@@ -101,6 +93,13 @@ let gate_ratio = (device_gate + conductance_gate + abs(device_gate - conductance
 print load_p load_n device_load conductance_load load_ratio device_gate conductance_gate gate_ratio"""
 
 
+def least(target, terms):
+    """ngspice lines that set target to the least of the terms, min(a, b) = (a + b - |a - b|) / 2."""
+    lines = [f"let {target} = {terms[0]}"]
+    lines += [f"let {target} = ({target} + {term} - abs({target} - {term})) / 2" for term in terms[1:]]
+    return lines
+
+
 def margin_control(found):
     """|Vds| - |Vdsat| of every device, the least finger of a drawn one, and the least of all."""
     lines = ["op", "print v(vcm) v(xpre.tail) v(outp) v(outn) v(gp) v(gn) v(xpre.boost)"]
@@ -112,13 +111,9 @@ def margin_control(found):
             vdsat = devices.probe("xpre", instance, device.model, "vdsat")
             lines.append(f"let finger{index} = 1e3 * (abs({vds}) - abs({vdsat}))")
             fingers.append(f"finger{index}")
-        lines.append(f"let margin_{name}_mv = finger0")
-        for finger in fingers[1:]:
-            lines.append(f"let margin_{name}_mv = (margin_{name}_mv + {finger} - abs(margin_{name}_mv - {finger})) / 2")
+        lines += least(f"margin_{name}_mv", fingers)
         names.append(f"margin_{name}_mv")
-    lines.append(f"let margin_min_mv = {names[0]}")
-    for name in names[1:]:
-        lines.append(f"let margin_min_mv = (margin_min_mv + {name} - abs(margin_min_mv - {name})) / 2")
+    lines += least("margin_min_mv", names)
     lines.append("print margin_min_mv " + " ".join(names))
     return "\n".join(lines)
 
