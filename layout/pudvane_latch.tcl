@@ -497,7 +497,8 @@ if {[catch {
         foreach y $ys { via2 $cx $y }
     }
 
-    # check and write
+    # check in the full style, which holds the latch-up rules that sign-off applies, and write
+    drc style drc(full)
     select top cell
     drc check
     drc catchup
