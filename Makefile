@@ -8,6 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := pudvane_preamp pudvane_latch
+JOBS ?= 2
 
 .PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners dac clean
 
@@ -114,3 +115,25 @@ block-tables: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/records/blocks_ss_hot
 	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at temp=-40 --at vdd=1.62 --samples 0 -j 2 --out build/records/blocks_ff_cold_low
 	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at vdd=1.62 --samples 0 -j 2 --out build/records/blocks_ff_hot_low
+
+# datasheet curves and special cases from records/datasheet.toml, then its plots
+# The trim run over 20 samples is kept whatever its rows give, as the offset table's is.
+.PHONY: datasheet-runs plots wakeup special-cases
+datasheet-runs: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/datasheet_runs.txt signoff sim records/datasheet.toml ds_gain ds_tcq --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/datasheet_corners
+	scripts/record.sh -a $(RECORDS)/datasheet_runs.txt signoff sim records/datasheet.toml ds_threshold ds_psrr ds_eye --corner tt --samples 0 -j $(JOBS) --out build/records/datasheet_tt
+	-scripts/record.sh -a $(RECORDS)/datasheet_runs.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 -j $(JOBS) --out build/records/datasheet_trim
+
+plots: $(VENV)/ready
+	scripts/record.sh $(RECORDS)/plots.txt python3 scripts/plots.py
+
+wakeup: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/wakeup.txt signoff sim records/datasheet.toml ds_wakeup --corner tt --samples 0 --at ccouple=10n,100n -j $(JOBS) --out build/records/datasheet_wakeup
+
+special-cases: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/special_cases.txt signoff sim records/datasheet.toml ds_ibias_open ds_test_exit --corner tt --samples 0 -j $(JOBS) --out build/records/datasheet_special
+	scripts/record.sh -a $(RECORDS)/special_cases.txt signoff sim records/datasheet.toml ds_clock_stopped --corner tt --samples 0 --at clock_high=0,1 -j $(JOBS) --out build/records/datasheet_clock
+	scripts/record.sh -a $(RECORDS)/special_cases.txt signoff sim records/datasheet.toml ds_idle --corner tt --samples 0 --at amplitude=0,10m -j $(JOBS) --out build/records/datasheet_idle

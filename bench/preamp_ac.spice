@@ -44,10 +44,16 @@ set num_threads=1
 save xdut.inp xdut.inn xdut.outp xdut.outn
 ac dec 40 100k 10G
 let gain = db((v(xdut.outp) - v(xdut.outn)) / (v(xdut.inp) - v(xdut.inn)))
+* The grid has no point at 250 MHz and min does not interpolate at its ends, so the
+* band's last point is read on its own.
 meas ac gain_1m find gain at=1e6
+meas ac gain_250m find gain at=250e6
 meas ac gain_min min gain from=1e6 to=250e6
 meas ac gain_max max gain from=100e3 to=10e9
 let gain_min_db = gain_min
+if gain_250m lt gain_min
+  let gain_min_db = gain_250m
+end
 let peaking_db = gain_max - gain_1m
 print gain_min_db peaking_db
 .endc

@@ -154,8 +154,7 @@ Third review
 
 The update of the architecture for the corners, the drawn core, the model and the logic was
 reviewed once more by reading, against the specification and the first cut's netlists and
-records. Its findings Q1 to Q5 follow. Q2 and Q4 belong to the model and the logic, which
-are not built yet.
+records. Its findings Q1 to Q5 follow.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +181,13 @@ are not built yet.
      - The model's A0 = gm1/(gm4 - gm2L) leaves out gds and the gate-node capacitance and
        reads 5 to 7 dB high.
      - serious
-     - Not built yet: the model is still on the pending list.
-     - The model bench, not built yet.
+     - The model takes its DC gain from the slope of a small DC transfer at mid code, and its
+       shelf and output pole from the load admittance Y(s) with gds, the gate-node
+       conductance and the capacitances of the devices found by their nets plus the extracted
+       wiring. The bench prints gm1/(gm4 - gm2L + gds) for comparison only, and with gds
+       included it lands within 0.1 dB of the DC slope at every corner.
+     - The row model_gain (bench model, every corner): the model's gain at 100 MHz, measured
+       in Icarus, against the extracted preamp's .ac.
    * - Q3
      - One half's boost ratio at codes 0 and 31 reads above one while the loop gain, the
        product of the halves, falls to about 0.1.
@@ -197,8 +201,10 @@ are not built yet.
    * - Q4
      - With trim unknown, the reset test reads five unknown dac_code bits by construction.
      - serious
-     - Not built yet: the reset test will hold trim, a static strap, at a known code.
-     - The logic testbench and reset test, not built yet.
+     - trim is a static strap in the product, so the reset test holds it at a known code
+       (10110) and says so, with dout and test_en unknown. With trim unknown the test reads
+       5, as the finding predicts.
+     - The row logic_reset (bench logic_tb, the reset test in Icarus).
    * - Q5
      - The boost-pair fault patched the schematic alone, which is no longer simulated once
        the preamp is drawn.

@@ -131,6 +131,14 @@ Icarus saw two edges on every slow crossing and the search ended after 98 clocks
 thresholds now sit at mid supply. The self-test transient also needs a 100 ps step limit,
 and the logic needs a timescale, without which its outputs never changed in ngspice.
 
+**Two units in the trim search.** The trim bench added the latch's share, taken from a
+bisection of the source vx, to preamp thresholds read as v(inp) - v(inn). The two differ by
+the termination's division, which the model bench measured as 0.999 of vx at tt, 1.046 at
+ss_cold and 0.964 at ff_hot, so the predicted code and the offset before trim were off by up
+to 5 % of the threshold. The code itself was always confirmed by bisections of the chain,
+so no chosen code was seen to change. The trim bench now measures the ratio with a small DC
+sweep at mid code and works in vx throughout.
+
 Drawn core
 ----------
 

@@ -140,3 +140,109 @@ A few settings are needed for correct results:
 - An image can be loaded by one d_cosim instance and one run only. A ``run`` in the
   ``.control`` section on top of the deck's ``.tran`` starts a second run, and Icarus
   refuses it ("This VVP simulation has already run").
+
+Testbench
+---------
+
+``rtl/pudvane_selftest_tb.sv`` runs the logic around the real-number model of the
+slicer (``rtl/pudvane_slicer_model.sv``) in Icarus, with clk at 125 MHz and the
+model's noise on. It changes the model's parameters hierarchically (``model.offset``)
+and compares the search against ``model.best_code()``, the code of the model's static
+sweep. Every failed check is printed with its reason, and the last line gives
+``failures``, the count of failed checks.
+
+=================================== ==============================================================
+Case                                What must hold
+=================================== ==============================================================
+reset released with test_en low     for 300 clocks ``done`` and ``code`` stay low and ``dac_code``
+                                    follows ``trim`` through two changes of ``trim``
+code search                         12 offsets from -15.4 to +15.4 steps (both ends of the span):
+                                    the code is within 1 LSB of the best code
+search timing                       ``done`` rises on the 102nd rising edge that samples ``test_en``
+                                    high, not before, and ``dac_code`` is 16 from the 2nd
+end of test mode                    ``dac_code`` is ``trim`` 2 clocks after ``test_en`` falls, and
+                                    ``done`` and ``code`` are low one clock later
+new search                          every search after the first starts on a new rise of
+                                    ``test_en`` with ``rst_n`` high, and neighbouring offsets are
+                                    far apart, so a stale code fails the code check
+test_en falls mid-search            after 50 search clocks, ``dac_code`` returns to ``trim`` and
+                                    ``done`` stays low for the next 100 clocks
+majority rule                       with ``dout`` from the testbench on the MSB, 8 zeros of 16
+                                    give code 0 and 9 zeros give code 16
+=================================== ==============================================================
+
+The 102 clocks are the two synchroniser clocks, of which the second starts the search
+(edge 0 in the timing table), and the 100 search clocks. In the majority case the
+first and the last vote are always among the zeros, so a vote window that is off by
+one clock loses a zero and clears the bit. With 8 zeros the four settling clocks read
+0 as well, so a window that starts early keeps the bit. Every other decision is 1,
+which clears the lower bits.
+
+In the run ``signoff sim signoff/pudvane.toml logic_tb --corner tt --out
+build/helper_logic/tb_sim`` the model had its default parameters (tt, extracted core,
+a step of 1.3 mV and 0.25 mV rms of noise). Every one of the 12 searches ended on the
+best code, and the run reported ``failures = 0`` and ``reset_unknowns = 0`` in 14 s.
+
+The planted fault ``tests/faults/majority_vote.patch`` sets ``KEEP_VOTES`` to 8. On a
+patched copy the testbench reports ``failures = 1``, the tie case ending on code 16.
+
+Reset test
+----------
+
+``rtl/pudvane_selftest_reset_tb.sv`` lowers ``rst_n`` from X with ``dout`` and
+``test_en`` unknown and the clock running. Once ``rst_n`` has been low for two rising
+edges, it samples every output bit (``dac_code``, ``code`` and ``done``) each
+nanosecond for four clocks and prints ``reset_unknowns``, the count of bits that were
+unknown at any sample. ``trim`` is held at a known code (10110), because it is a static
+strap in the product and passes straight to ``dac_code`` while test mode is off. With
+``trim`` unknown the count is 5 by design.
+
+Both benches are built and run by ``make -C rtl tb``, which is the sign-off bench
+logic_tb.
+
+Layout flow
+-----------
+
+``flow/run.sh`` runs the stock OpenROAD flow on sky130hd with ``flow/config.mk`` and
+``flow/constraint.sdc``, and prints the worst setup and hold slack from the flow's
+final metrics and the violation count after detailed routing. Its results stay in the
+run folder (``build/flow/orfs`` outside sign-off). The flow reads the SystemVerilog
+through yosys's ``read_slang`` and times two corners, the kit's ss library at 100 C
+and 1.60 V and its ff library at -40 C and 1.95 V. The kit has no library at 1.62 V,
+1.98 V or 105 C, so these are the nearest to the ends of the specification's range.
+
+============================ ==================================================================
+Port                         Constraint
+============================ ==================================================================
+clk                          8 ns (125 MHz), 0.1 ns uncertainty, 5 % derate early and late
+dout                         input delay 0.3 ns min, 1.0 ns max from the clk pin
+test_en, rst_n               asynchronous, 8 ns max delay and no hold check
+trim[4:0]                    static strap, false path
+dac_code[4:0]                output delay 1.0 ns max, 0 ns min
+code[4:0], done              output delay 4.0 ns max (tester strobe at mid-period), 0 ns min
+============================ ==================================================================
+
+The dout delays count from the clk pin, because the latch is clocked from that pin
+and not from the logic's clock tree. 1.0 ns is the latch's clock-to-output limit, and
+0.3 ns lies below the extracted latch's least delay of 0.44 ns at ff_hot. Releasing
+``rst_n`` needs no recovery timing, since every flop's next state equals its reset
+state while the synchronised ``test_en`` is low, so it keeps only a one-period bound.
+``dac_code`` needs to reach the DAC within the clock only, because the search lets the
+preamp settle for four clocks after each change.
+
+The figures below come from the run ``signoff sim signoff/pudvane.toml logic_flow
+--corner tt --out build/helper_logic/flow``. The slacks are OpenSTA's on the routed
+layout with the flow's own OpenRCX extraction, worst of both corners.
+
+======================== ============ ==============================================
+Figure                   Value        Worst path
+======================== ============ ==============================================
+setup slack              1.22 ns      ``done`` to ``code[3]``, slow corner
+hold slack               0.11 ns      ``test_sync[0]`` to ``test_sync[1]``, fast corner
+routing violations       0
+cells                    187          23 flops, 22 buffers from timing repair, 48 taps
+core utilisation         40 %         3799 um2 core
+======================== ============ ==============================================
+
+The whole flow took about 80 s with two threads. The flow's own LVS target does not
+run as installed and is not used.

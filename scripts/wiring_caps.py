@@ -4,38 +4,12 @@ Sums every capacitor with the net on either side, so a coupling capacitor counts
 Usage: python3 scripts/wiring_caps.py NETLIST NET [NET ...]
 """
 
-import re
 import sys
+from pathlib import Path
 
-VALUE = re.compile(r"^([0-9.]+(?:[eE][-+]?\d+)?)([fpnu]?)F?$", re.I)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-
-def capacitance(word):
-    match = VALUE.match(word)
-    if not match:
-        raise ValueError(f"cannot read capacitance {word!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
-
-
-def wiring(lines, nets):
-    """Capacitance on each net in farads, from the capacitor cards among lines."""
-    totals = {net: 0.0 for net in nets}
-    count = 0
-    for line in lines:
-        words = line.split()
-        if not words or not words[0][0] in "cC":
-            continue
-        if len(words) < 4:
-            raise ValueError(f"capacitor card with too few fields: {line.strip()}")
-        count += 1
-        value = capacitance(words[3])
-        for net in {words[1], words[2]}:
-            if net in totals:
-                totals[net] += value
-    if not count:
-        raise ValueError("the netlist holds no capacitor")
-    return totals
+from pudvane.wiring import capacitance, wiring  # noqa: E402,F401
 
 
 def main(argv):

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from pudvane import search, spice
+from pudvane import model, search, spice
 
 CODE_BITS = 5
+DC_SPAN = 1e-3
 
 LEAVES = """\
 Xterm vdd vss padp padn inp inn vcm test_en pudvane_rxterm
@@ -103,6 +104,15 @@ def output_offsets(session, vdd, prefix=""):
         session.ask("op")
         offsets.append(session.value(f"v({prefix}outp) - v({prefix}outn)"))
     return np.array(offsets)
+
+
+def dc_transfer(session, folder):
+    """DC gain at the operating point, and the ratio of the preamp input to the source vx."""
+    session.ask(f"dc vx {-DC_SPAN:g} {DC_SPAN:g} {DC_SPAN / 10:g}\nwrdata transfer.txt v(inp)-v(inn) v(outp)-v(outn)")
+    table = np.loadtxt(Path(folder) / "transfer.txt", ndmin=2)
+    if table.shape[1] != 4 or len(table) < 3:
+        raise spice.SimulationError(f"transfer.txt has {table.shape[1]} columns and {len(table)} rows")
+    return model.dc_slope(table[:, 1], table[:, 3]), model.dc_slope(table[:, 0], table[:, 1])
 
 
 def sweep_crossing(session, folder, name, low, high, step, bounds=False):

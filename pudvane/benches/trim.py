@@ -47,7 +47,12 @@ def search_chain(corner, session):
         raise ValueError("the preamp cannot be balanced at mid code within the sweep")
     session.ask("alter vx dc = 0")
     frontend.set_code(session, MID_CODE, corner.vdd)
+    ratio = frontend.dc_transfer(session, corner.folder)[1]
     middle = chain_threshold(session, corner.vdd, -30e-3, 30e-3)
+
+    # The sweeps read the preamp's own input and the bisections the source vx, which the
+    # termination's resistance corner sets apart by up to 5 %, so the chain works in vx.
+    thresholds = thresholds / ratio
     latch_share = middle - thresholds[MID_CODE]
     predicted = search.best_code(thresholds, latch_share)
     chain = {MID_CODE: middle}
