@@ -174,7 +174,7 @@ records. Its findings Q1 to Q5 follow.
        tried and lowered the gain at 250 MHz, so the design has none (see the preamp
        notes).
      - preamp_ac at every corner and crossing on the schematic and on the extracted
-       preamp (``make gain-table``: 18.09 dB least on the schematic and 16.70 dB extracted,
+       preamp (``make gain-table``: 17.89 dB least on the schematic and 16.42 dB extracted,
        both at ss, 105 C, 1.62 V), the passive crossings (``make crossings``), and the gain
        row on the extracted preamp (``signoff run signoff/preamp.toml``).
    * - Q2

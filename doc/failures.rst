@@ -131,6 +131,13 @@ Icarus saw two edges on every slow crossing and the search ended after 98 clocks
 thresholds now sit at mid supply. The self-test transient also needs a 100 ps step limit,
 and the logic needs a timescale, without which its outputs never changed in ngspice.
 
+**Gain band short of 250 MHz.** Bench preamp_ac sweeps 40 points a decade from 100 kHz, so its
+last point under 250 MHz sits at 237 MHz, and ngspice's min over a range does not interpolate
+at the range's ends. Every least gain of the earlier records stopped there, about 0.27 dB
+above the gain at 250 MHz (ff_hot extracted, 18.17 against 17.90 dB). The bench now reads the
+gain at 250 MHz on its own and takes the lower figure. Every row still holds, and the least
+margin is 0.42 dB at ss, 105 C, 1.62 V, extracted (record of ``make gain-table``).
+
 **Two units in the trim search.** The trim bench added the latch's share, taken from a
 bisection of the source vx, to preamp thresholds read as v(inp) - v(inn). The two differ by
 the termination's division, which the model bench measured as 0.999 of vx at tt, 1.046 at

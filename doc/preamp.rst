@@ -65,19 +65,21 @@ configuration is its schematic.
 Condition           1 MHz, dB  least to 250 MHz Peaking  least to 250 MHz Peaking
                                schematic, dB    dB       extracted, dB    dB
 =================== ========== ================ ======== ================ ========
-tt                  21.80      19.98            0.19     18.64            0.18
-ss_cold             22.76      20.44            0.10     19.04            0.10
-ff_hot              21.40      19.58            0.21     18.17            0.20
-ss, 105 C, 1.62 V   20.29      18.09            0.13     16.70            0.13
-ff, -40 C, 1.62 V   22.47      20.96            0.14     19.82            0.14
-ff, 105 C, 1.62 V   20.76      18.99            0.17     17.66            0.16
+tt                  21.80      19.79            0.19     18.37            0.18
+ss_cold             22.76      20.23            0.10     18.77            0.10
+ff_hot              21.40      19.39            0.21     17.90            0.20
+ss, 105 C, 1.62 V   20.29      17.89            0.13     16.42            0.13
+ff, -40 C, 1.62 V   22.47      20.80            0.14     19.58            0.14
+ff, 105 C, 1.62 V   20.76      18.81            0.17     17.40            0.16
 =================== ========== ================ ======== ================ ========
 
-The 1 MHz gain is that of the schematic. On the schematic the least gain holds 17.5 dB or more
-at every corner and crossing. The drawn block loses 1.3 to 1.4 dB of it, and at ss, 105 C,
-1.62 V it keeps 16.70 dB against the limit of 16 dB. The passive crossings of ``make
-crossings`` (the whole slicer, preamp and latch extracted) give 19.79 dB at ss with low
-resistance and capacitance and 17.79 dB at ff with high resistance and capacitance.
+The 1 MHz gain is that of the schematic. The least gain is always the one at 250 MHz, which
+the bench reads on its own because its frequency grid has no point there. On the schematic the
+least gain holds 17.5 dB or more at every corner and crossing. The drawn block loses 1.2 to
+1.5 dB of it, and at ss, 105 C, 1.62 V it keeps 16.42 dB against the limit of 16 dB. The
+passive crossings of ``make crossings`` (the whole slicer, preamp and latch extracted) give
+19.48 dB at ss with low resistance and capacitance and 17.53 dB at ff with high resistance
+and capacitance.
 
 Devices
 -------

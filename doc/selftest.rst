@@ -178,10 +178,11 @@ one clock loses a zero and clears the bit. With 8 zeros the four settling clocks
 0 as well, so a window that starts early keeps the bit. Every other decision is 1,
 which clears the lower bits.
 
-In the run ``signoff sim signoff/pudvane.toml logic_tb --corner tt --out
-build/helper_logic/tb_sim`` the model had its default parameters (tt, extracted core,
-a step of 1.3 mV and 0.25 mV rms of noise). Every one of the 12 searches ended on the
-best code, and the run reported ``failures = 0`` and ``reset_unknowns = 0`` in 14 s.
+The model runs with its default parameters, the model bench's figures at tt on the
+extracted core (a step of 1.43 mV and 0.16 mV rms of noise). In the run
+``signoff sim signoff/pudvane.toml logic_tb --corner tt`` every one of the 12 searches
+ended on the best code, and the bench reported ``failures = 0`` and
+``reset_unknowns = 0`` in 14 s.
 
 The planted fault ``tests/faults/majority_vote.patch`` sets ``KEEP_VOTES`` to 8. On a
 patched copy the testbench reports ``failures = 1``, the tie case ending on code 16.
@@ -231,7 +232,7 @@ state while the synchronised ``test_en`` is low, so it keeps only a one-period b
 preamp settle for four clocks after each change.
 
 The figures below come from the run ``signoff sim signoff/pudvane.toml logic_flow
---corner tt --out build/helper_logic/flow``. The slacks are OpenSTA's on the routed
+--corner tt``. The slacks are OpenSTA's on the routed
 layout with the flow's own OpenRCX extraction, worst of both corners.
 
 ======================== ============ ==============================================

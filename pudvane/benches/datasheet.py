@@ -102,16 +102,7 @@ Vtest test_en 0 pwl(0 0 {selftest.TEST_START:.6g} 0 {selftest.TEST_START + 50e-1
 Vtrimhigh trimhigh 0 {vdd}
 Vtrimlow trimlow 0 0
 
-* self-test logic, ports in declaration order with vectors MSB first
-aconvert [clk rst_n test_en dout {trims}] [clk_d rst_n_d test_en_d dout_d trim4_d trim3_d trim2_d trim1_d trim0_d] to_digital
-aselftest [clk_d rst_n_d test_en_d dout_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [{" ".join(f"dac{bit}_d" for bit in bits)} {" ".join(f"code{bit}_d" for bit in bits)} done_d] selftest
-adrive [{" ".join(f"dac{bit}_d" for bit in bits)} {" ".join(f"code{bit}_d" for bit in bits)} done_d]
-+ [{" ".join(f"codein{bit}" for bit in bits)} {" ".join(f"result{bit}" for bit in bits)} done] to_analog
-.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-.model selftest d_cosim simulation="ivlng" sim_args=["{image}"] delay=300p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
-
+{selftest.logic_lines(vdd, image, trims)}
 .control
 save done {" ".join(f"codein{bit}" for bit in bits)} {" ".join(f"result{bit}" for bit in bits)}
 tran 20p {TEST_STOP:.6g} 0 100p

@@ -23,17 +23,11 @@ def build_image(folder):
     return image
 
 
-def deck(corner, image):
-    vdd = corner.vdd
+def logic_lines(vdd, image, trims):
+    """The logic in d_cosim between its bridges, with the trim inputs on the given nets."""
     bits = range(frontend.CODE_BITS - 1, -1, -1)
-    sources = f"""* 125 MHz clock, 50 ps edges, test mode raised after reset
-Vck clkin 0 pulse(0 {vdd} {PERIOD / 2:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})
-Vrst rst_n 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 50e-12:.6g} {vdd})
-Vtest test_en 0 pwl(0 0 {TEST_START:.6g} 0 {TEST_START + 50e-12:.6g} {vdd})
-Vtrim trim 0 0
-
-* self-test logic, ports in declaration order with vectors MSB first
-aconvert [clk rst_n test_en dout trim trim trim trim trim] [clk_d rst_n_d test_en_d dout_d trim4_d trim3_d trim2_d trim1_d trim0_d] to_digital
+    return f"""* self-test logic, ports in declaration order with vectors MSB first
+aconvert [clk rst_n test_en dout {trims}] [clk_d rst_n_d test_en_d dout_d trim4_d trim3_d trim2_d trim1_d trim0_d] to_digital
 aselftest [clk_d rst_n_d test_en_d dout_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [{" ".join(f"dac{bit}_d" for bit in bits)} {" ".join(f"code{bit}_d" for bit in bits)} done_d] selftest
 adrive [{" ".join(f"dac{bit}_d" for bit in bits)} {" ".join(f"code{bit}_d" for bit in bits)} done_d]
@@ -43,7 +37,19 @@ adrive [{" ".join(f"dac{bit}_d" for bit in bits)} {" ".join(f"code{bit}_d" for b
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 .model selftest d_cosim simulation="ivlng" sim_args=["{image}"] delay=300p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
+"""
 
+
+def deck(corner, image):
+    vdd = corner.vdd
+    bits = range(frontend.CODE_BITS - 1, -1, -1)
+    sources = f"""* 125 MHz clock, 50 ps edges, test mode raised after reset
+Vck clkin 0 pulse(0 {vdd} {PERIOD / 2:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})
+Vrst rst_n 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 50e-12:.6g} {vdd})
+Vtest test_en 0 pwl(0 0 {TEST_START:.6g} 0 {TEST_START + 50e-12:.6g} {vdd})
+Vtrim trim 0 0
+
+{logic_lines(vdd, image, 'trim trim trim trim trim')}
 .control
 save outp outn done {" ".join(f"result{bit}" for bit in bits)}
 * The step is capped at 100 ps, without which the clock edges stop the run with a time step too small.
