@@ -125,8 +125,11 @@ datasheet-runs: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/datasheet_runs.txt signoff sim records/datasheet.toml ds_threshold ds_psrr ds_eye --corner tt --samples 0 -j $(JOBS) --out build/records/datasheet_tt
 	-scripts/record.sh -a $(RECORDS)/datasheet_runs.txt signoff sim signoff/pudvane.toml trim --corner tt --samples 20 -j $(JOBS) --out build/records/datasheet_trim
 
-plots: $(VENV)/ready
+# The drawn core's pictures need the klayout module, which the kit's Python has.
+PYTHON_EXE ?= python3
+plots: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/plots.txt python3 scripts/plots.py
+	@for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#pudvane_}.png || exit 1; done
 
 wakeup: $(VENV)/ready layout
 	mkdir -p $(RECORDS)

@@ -104,11 +104,13 @@ Performance
 -----------
 
 The table holds every row of the specification and the project's own rows. Each figure is
-the worst over the row's corners and samples. The figures come from ``make tests`` at
-commit ef9fb97 (``signoff run`` on the latch, preamp and slicer configurations), except
-where the table says "not yet run". "Extracted" means the drawn preamp and latch from
-their extracted netlists beside the schematic blocks, and the sign-off report calls such
-a figure "met on the schematic" because some cells of its deck are schematics.
+the worst over the row's corners and samples. The figures come from CI (``.ci/run``, which
+calls ``make tests`` and so ``signoff run`` on the latch, preamp and slicer configurations)
+on a clean clone at commit d0807a5, where all three ended in SIGNOFF PASS. "Extracted"
+means the drawn preamp and latch from their extracted netlists beside the schematic blocks,
+and the sign-off report calls such a figure "met on the schematic" because some cells of its
+deck are schematics. "Model" figures come from the real-number model in Icarus, with its
+parameters from the same corner's transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -123,264 +125,262 @@ a figure "met on the schematic" because some cells of its deck are schematics.
      - Run
    * - preamp_gain, least gain from 1 MHz to 250 MHz, preamp configuration
      - >= 16 dB
-     - 18.17 dB
+     - 17.90 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_gain, in the slicer
      - >= 16 dB
-     - 18.05 dB
+     - 17.78 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_gain_ff_low_supply, ff, 105 C, 1.62 V
      - >= 16 dB
-     - 17.55 dB
+     - 17.29 dB
      - crossing
      - extracted
      - preamp_ac
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_gain_ss_hot, ss, 105 C, 1.62 V
      - >= 16 dB
-     - 16.59 dB
+     - 16.32 dB
      - crossing
      - extracted
      - preamp_ac
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_peaking
      - <= 3 dB
      - 0.19 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_hysteresis
      - <= 0.5 mV
      - 0.013 mV
      - ss_cold
      - extracted
      - preamp_sweep
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_stability, ring-down after a code step
      - <= 0.5
      - 0
      - every corner
      - extracted
      - preamp_kick
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - preamp_stability_mismatch
      - <= 0.5
      - 0
      - every sample
      - extracted
      - preamp_kick
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - load_ratio, gm2L/gm4
      - <= 0.85
      - 0.767
      - ss_cold
      - extracted
      - preamp_ratio
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - load_ratio_mismatch
      - <= 0.85
      - 0.771
      - tt, sample 17
      - extracted
      - preamp_ratio
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - gate_ratio, gm7/gm5
      - <= 0.85
      - 0.655
      - ss_cold
      - extracted
      - preamp_ratio
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - gate_ratio_mismatch
      - <= 0.85
      - 0.663
      - tt, sample 1
      - extracted
      - preamp_ratio
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - loop_gain_codes, boost-loop gain, worst of 32 codes
      - <= 0.85
      - 0.596
      - ss_cold
      - extracted
      - loop_gain
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - loop_gain_codes_mismatch
      - <= 0.85
      - 0.594
      - tt, sample 17
      - extracted
      - loop_gain
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - trim_bistable_codes
      - 0 codes
      - 0
      - every sample
      - extracted
      - trim
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - dac_step_error, largest DAC step against the mean
      - <= 0.5 LSB
-     - not yet run
-     -
-     - schematic
+     - 0.036 LSB
+     - ss_cold
+     - extracted
      - dac_steps
-     -
+     - CI, d0807a5
    * - prbs_errors_tt, PRBS7 at 10 mV
      - 0
      - 0
      - tt
      - extracted
      - prbs
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - prbs_errors, trim code from the corner's own sweep
      - 0
      - 0
      - every corner
      - extracted
      - prbs
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - tcq, clock pin to SR output at 10 mV overdrive, latch configuration
      - <= 1.0 ns
      - 0.888 ns
      - ss_cold
      - extracted
      - latch_tcq
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - tcq, in the slicer
      - <= 1.0 ns
      - 0.882 ns
      - ss_cold
      - extracted
      - latch_tcq
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - offset_trimmed, preamp and latch at the best code
      - <= 2 mV
      - 0.73 mV
      - tt, sample 13
      - extracted
      - trim
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - offset_untrimmed (reported)
      - none
-     - 0.15 to 4.05 mV
+     - 0.14 to 4.05 mV
      - tt, 20 samples
      - extracted
      - trim
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - psrr, input-referred at 100 MHz
      - >= 30 dB
      - 46.9 dB
      - ff_hot
      - extracted
      - psrr
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - psrr_mismatch
      - >= 30 dB
      - 39.6 dB
      - tt, sample 2
      - extracted
      - psrr
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - selftest_code, against the best code
      - <= 1 LSB
      - 0 LSB
      - every sample
      - extracted
      - selftest
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - power at 500 Mb/s
      - <= 3 mW
      - 1.49 mW
      - tt
      - extracted
      - prbs
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - startup, pads open
      - <= 500 ns
      - 87.5 ns
      - ss_cold
      - extracted
      - startup
-     - make tests, ef9fb97
+     - CI, d0807a5
    * - model_gain, model against the preamp at 100 MHz
      - <= 1 dB
-     - not yet run
-     -
+     - 0.019 dB
+     - ss_cold
+     - model against extracted
      - model
-     - model
-     -
+     - CI, d0807a5
    * - model_sensitivity, errors at 5 mV with noise (reported)
      - 0
-     - not yet run
-     -
+     - 0
+     - every corner
      - model
      - model
-     -
+     - CI, d0807a5
    * - model_750m, errors at 750 Mb/s (reported)
      - 0
-     - not yet run
+     - 0
      - tt
      - model
      - model
-     -
+     - CI, d0807a5
    * - logic_bench, failed checks
      - 0
-     - not yet run
+     - 0
      -
-     - logic
+     - logic and model, Icarus
      - logic_tb
-     -
+     - CI, d0807a5
    * - logic_reset, unknown outputs after reset
      - 0
-     - not yet run
+     - 0
      -
-     - logic
+     - logic, Icarus
      - logic_tb
-     -
+     - CI, d0807a5
    * - logic_setup, worst setup slack
      - >= 0 ns
-     - not yet run
-     -
-     - flow
+     - 1.22 ns
+     - slow
+     - routed logic
      - logic_flow
-     -
+     - CI, d0807a5
    * - logic_hold, worst hold slack
      - >= 0 ns
-     - not yet run
-     -
-     - flow
+     - 0.114 ns
+     - fast
+     - routed logic
      - logic_flow
-     -
+     - CI, d0807a5
    * - logic_route, violations after routing
      - 0
-     - not yet run
+     - 0
      -
-     - flow
+     - routed logic
      - logic_flow
-     -
+     - CI, d0807a5
 
 Over 20 samples at ss_cold and at ff_hot (``make mismatch-corners``, extracted), the offset
 after trim is at most 0.46 and 1.08 mV, and the supply rejection is at least 33.8 and
 41.0 dB.
 
-Note that bench preamp_ac sweeps 40 points a decade from 100 kHz, and its last point
-below 250 MHz is 237 MHz. The gain curve below is read at 250 MHz itself and gives up to
-0.3 dB less (17.78 dB at ff_hot, against 18.05 dB from the row).
+The least gain to 250 MHz is always the gain at 250 MHz itself, which bench preamp_ac reads
+on its own because its frequency grid has no point there.
 
 Curves
 ------
 
-The curves come from ``make datasheet-runs`` at commit 697b274 with the datasheet's own
-benches added (uncommitted then), and their output is kept in the record of the datasheet
-runs. ``make plots`` draws them with ``scripts/plots.py`` from the run folders and prints
+The curves come from ``make datasheet-runs`` on a clean clone at commit 6fe23a6, and their
+output is kept in the record of the datasheet runs. ``make plots`` draws them with ``scripts/plots.py`` from the run folders and prints
 the figures quoted in the captions. Every curve is of the extracted core at the corners
 named in its title, with the trim code chosen as the benches choose it (mid code 16 for
 the gain, the code that zeroes the preamp's own offset for the supply rejection and the
@@ -396,15 +396,16 @@ eye, 15 at tt).
 .. figure:: plots/threshold_code.png
 
    Input-referred threshold against trim code, extracted, tt (bench ds_threshold). The
-   preamp's threshold comes from DC sweeps at every code. The squares are the whole
-   chain's, from transient bisections at the codes around the best one. The mean step is
-   1.43 mV and the span +/-22.2 mV, and the best code of the nominal part is 15.
+   preamp's threshold comes from DC sweeps at every code, referred to the source. The
+   squares are the whole chain's, from transient bisections at the codes around the best
+   one. The mean step is 1.43 mV and the span +/-22.2 mV, and the best code of the nominal
+   part is 15.
 
 .. figure:: plots/offset_trim.png
 
    Input-referred offset of preamp and latch before trim (the mean of codes 15 and 16) and
    at the best code, over 20 mismatch samples, extracted, tt (bench trim). The bench prints
-   magnitudes. Before trim the offset runs from 0.15 to 4.05 mV, and after trim it is at
+   magnitudes. Before trim the offset runs from 0.14 to 4.05 mV, and after trim it is at
    most 0.73 mV (sample 13).
 
 .. figure:: plots/tcq_overdrive.png
@@ -429,8 +430,17 @@ eye, 15 at tt).
    clock edge, 1.5 ns into the bit, the eye is open by 154 mV (the least one less the
    greatest zero over 127 bits).
 
-The drawn core is shown in the notes on the preamplifier and the latch
-(``layout_preamp.png`` and ``layout_latch.png`` in the doc folder).
+The drawn core, as ``make plots`` renders it from the GDS that the layout scripts write:
+
+.. figure:: plots/layout_preamp.png
+
+   Preamplifier, 7329 um2. From the top it holds the gate network's cross-quad, the NMOS
+   ring of sinks and boost pair with a follower on each side, the input pair (two rows of
+   ABBA fingers with dummies) and the tail, each group centred on the vertical axis.
+
+.. figure:: plots/layout_latch.png
+
+   StrongARM latch with its SR latch and clock buffer, 993 um2.
 
 Test mode
 ---------
@@ -474,9 +484,11 @@ The tester's sequence is as follows.
    follows trim two clocks after test_en falls.
 
 Every rise of test_en starts a fresh search, also after an earlier one has finished. The
-selftest row compares the search against the best code of the whole chain from the trim
-bench (0 LSB in every sample at ef9fb97). The logic testbench and the logic's layout flow
-are not run for this datasheet (see the performance table).
+selftest row compares the search, run in d_cosim beside the transistors, against the best
+code of the whole chain from the trim bench, and finds it in every sample. The logic's own
+testbench around the model checks the timing above, the majority rule, a second search and
+a fall of test_en mid-search, and the logic meets its timing at 125 MHz after routing (see
+the performance table).
 
 Note that vcm is the termination's centre tap, so it sags while the coupling capacitors
 charge. We have not simulated a search during the wake-up, which is why the sequence
@@ -526,8 +538,10 @@ Noise
 
 The input-referred noise is an estimate from the preamp's ``.noise`` analysis over 1 MHz
 to 1 GHz, because ngspice has no periodic noise analysis and cannot see the latch's
-sampled noise. The budget is 0.3 mV rms against the 10 mV input. The model bench prints
-the estimate (``noise_uv``), and it has not been run for this datasheet.
+sampled noise. The model bench gives 157 uV rms at tt, 101 uV at ss_cold and 187 uV at
+ff_hot (extracted core, CI at d0807a5), against a budget of 0.3 mV rms and the 10 mV input.
+With this noise the model decides PRBS7 at 5 mV without error over 2540 bits at every
+corner.
 
 Special cases
 -------------
@@ -537,9 +551,10 @@ core, with 20 clock cycles of 10 mV alternating data where the case has data, an
 the output in the record of the special cases. dout is read 1.5 ns after each rising
 clock edge. The supply current is the slicer's alone, because the bench's own logic cells
 run from a separate source. The transients hold no noise, so with no input data the
-decisions follow the residual offset. In the product the input-referred noise (0.3 mV rms
-in the budget) is about the size of that residual, so we expect dout to toggle at random. The level that dout holds with a stopped clock is set by
-the state at power-up and is not defined.
+decisions follow the residual offset. In the product the estimated input-referred noise
+(about 0.16 mV rms at tt) is of the order of the offset left after trim, so dout will mostly
+hold the residual's sign and toggle now and then. The level that dout holds with a stopped
+clock is set by the state at power-up and is not defined.
 
 .. list-table::
    :header-rows: 1
@@ -571,9 +586,8 @@ the state at power-up and is not defined.
 What was run
 ------------
 
-Every figure in the performance table comes from ``make tests`` at ef9fb97, and the
-curves, the wake-up times and the special cases from the datasheet's own make targets
-named above, run at 697b274 with the datasheet's benches added. The model's rows, the logic testbench, the logic's flow and the new DAC step
-row have not been run for this datasheet. The curves, the wake-up and the special cases
-were run at tt only, apart from the gain and the delay against overdrive, which were run
-at the three corners. No figure here comes from silicon.
+Every figure in the performance table comes from CI at d0807a5, and the curves, the wake-up
+times and the special cases from the datasheet's own make targets named above, run on a
+clean clone at 6fe23a6. The curves, the wake-up and the special cases were run at tt only,
+apart from the gain and the delay against overdrive, which were run at the three corners.
+No figure here comes from silicon.

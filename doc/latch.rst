@@ -94,7 +94,7 @@ It writes ``build/layout/pudvane_latch.mag`` with one subcell a device and
 ``build/layout/pudvane_latch.gds``. The script ends with exit status 1 when
 Magic's DRC count is not zero, and 2 on a script error.
 
-.. image:: layout_latch.png
+.. image:: plots/layout_latch.png
 
 From left to right the row holds the clock buffer, then the StrongARM, mirrored
 about the centre of its input pair, then the SR latch and the output

@@ -102,8 +102,9 @@ model's best code, sampling at 0.75 of the bit. The same session's ``.ac`` of th
 gives their gain at 100 MHz, (outp - outn)/(inp - inn) at mid code, which is printed beside the
 model's and never used to set a parameter.
 
-The table gives the figures of ``signoff sim signoff/pudvane.toml model --corner C --samples
-0``, the preamp and latch as extracted layouts and the other blocks as schematics. The gains at
+The table gives the figures of the model bench in the sign-off run of CI at commit d0807a5
+(the same as ``signoff sim signoff/pudvane.toml model --corner C --samples 0``), with the
+preamp and latch as extracted layouts and the other blocks as schematics. The gains at
 100 MHz are the model's and the transistors'. The rest are the model's parameters.
 
 =================================== ======= ======= =======
@@ -142,18 +143,18 @@ The self-test's search is only as good as the DAC's monotonic steps, so bench ``
 (``bench/dac_steps.spice``) measures the current that the DAC sinks from gn less that from gp
 at each of the 32 codes, through 0 V sources in the DAC's gate-node lines, with the DAC
 loaded by the preamp as in the product. It prints the largest step error against the mean
-step, in LSB, which row ``dac_step_error`` holds to 0.5 LSB at the three corners. On the
-schematic it reads 2.0e-5 LSB at tt, 0.036 LSB at ss_cold and 6.3e-4 LSB at ff_hot, with an
-LSB of 0.561, 0.486 and 0.602 uA (run ``signoff sim signoff/pudvane.toml dac_steps --corner
-tt,ss_cold,ff_hot --samples 0``). Mismatch is not part of the row.
+step, in LSB, which row ``dac_step_error`` holds to 0.5 LSB at the three corners. In the
+sign-off run it reads 2.0e-5 LSB at tt, 0.036 LSB at ss_cold and 6.3e-4 LSB at ff_hot, with an
+LSB of 0.561, 0.486 and 0.602 uA (the LSB from ``signoff sim signoff/pudvane.toml dac_steps
+--corner tt,ss_cold,ff_hot --samples 0``, which gives the same step errors). Mismatch is not
+part of the row.
 
 ``tests/faults/dac_weight.patch`` leaves out the last unit of bit 3 in
 ``scripts/gen_trimdac.py`` and in its output ``circuits/pudvane_trimdac.spice``, so bit 3 has
-7 units. Planted by ``signoff run signoff/pudvane.toml --only faults``, it gave 1.07 to
-1.10 LSB over the three corners (the step from code 7 to 8 vanishes) and the row failed. That
-command also reran the whole specification on the clean tree, which we stopped, so the clean
-figures above come from the separate run. The model bench at tt on a copy of the project with
-the patch applied (``patch -p1``) gave a step of 1.398 mV against 1.433 mV (2.5 % less), a
+7 units. In the faults check of ``signoff run signoff/pudvane.toml`` (CI at commit d0807a5)
+it gives 1.07 to 1.10 LSB over the three corners, because the step from code 7 to 8
+vanishes, and the row fails. The model bench at tt on a copy of the project with the patch
+applied (``patch -p1``) gave a step of 1.398 mV against 1.433 mV (2.5 % less), a
 half_step of -0.375 against -0.573 and a DC gain of 21.45 dB against 21.78 dB. Its
 gain_error_db stayed at 0.05 dB and both PRBS runs were free of errors, so the model rows
 alone would not catch the fault.

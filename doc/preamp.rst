@@ -190,7 +190,7 @@ which writes ``build/layout/pudvane_preamp.mag`` with one ``.mag`` per generator
 ``pudvane_preamp.gds``. The script exits non-zero when Magic's full rule set, latch-up rules
 included, finds an error.
 
-.. image:: layout_preamp.png
+.. image:: plots/layout_preamp.png
 
 From the top the block holds the gate-network quad, the NMOS ring with a follower on each
 side of it, the input pair and the tail. Each group is centred on the vertical axis.

@@ -206,8 +206,9 @@ Layout flow
 
 ``flow/run.sh`` runs the stock OpenROAD flow on sky130hd with ``flow/config.mk`` and
 ``flow/constraint.sdc``, and prints the worst setup and hold slack from the flow's
-final metrics and the violation count after detailed routing. Its results stay in the
-run folder (``build/flow/orfs`` outside sign-off). The flow reads the SystemVerilog
+final metrics and the violation count after detailed routing, which ``flow/figures.sh``
+reads from the flow's JSON files. A missing file or a value that is not a number fails the
+bench. Its results stay in the run folder (``build/flow/orfs`` outside sign-off). The flow reads the SystemVerilog
 through yosys's ``read_slang`` and times two corners, the kit's ss library at 100 C
 and 1.60 V and its ff library at -40 C and 1.95 V. The kit has no library at 1.62 V,
 1.98 V or 105 C, so these are the nearest to the ends of the specification's range.

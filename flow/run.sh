@@ -17,23 +17,4 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" 
   exit 1
 fi
 
-logs=$work/logs/sky130hd/pudvane_selftest/base
-
-# Figures from the flow's own metrics
-# With CORNERS set, the finish report's worst slack is taken over slow and fast alike.
-metric() {
-  local value
-  if ! value=$(jq -er --arg key "$2" '.[$key] | numbers' "$logs/$1" 2>/dev/null); then
-    echo "flow/run.sh: no number for $2 in $logs/$1" >&2
-    exit 1
-  fi
-  echo "$value"
-}
-
-setup=$(metric 6_report.json finish__timing__setup__ws)
-hold=$(metric 6_report.json finish__timing__hold__ws)
-violations=$(metric 5_2_route.json detailedroute__route__drc_errors)
-
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "route_violations = $violations"
+exec "$flow_dir/figures.sh" "$work/logs/sky130hd/pudvane_selftest/base"

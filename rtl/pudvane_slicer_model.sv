@@ -1,16 +1,10 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the Pudvane slicer: termination mux, preamp, trim DAC and latch.
-// The preamp is gain_dc * Y(0)/Y(s), with Y(s) the admittance of its active-inductor load,
-// stepped every 10 ps by the bilinear transform on its own timer. Its input is vin (0 in test
-// mode) plus the chain's offset and the DAC term. At each rising clk edge the latch takes the
-// sign of vout plus a noise sample and shows it tcq later on dout.
-//
-// Signs: a higher code moves vout up, and dout = 1 means that the chain reads positive. The
-// self-test keeps a bit when 9 or more of 16 decisions are 0. Every parameter is a plain real
-// in SI units and can be replaced by +model_params=PATH (lines of "name value") or by a
-// hierarchical write after time 0. The noise is an estimate from .noise, because ngspice has
-// no periodic noise analysis.
+// The preamp is gain_dc * Y(0)/Y(s) of its active-inductor load, stepped every 10 ps by the
+// bilinear transform, with vin (0 in test mode) plus the chain's offset and the DAC term at its
+// input. At each rising clk edge the latch takes the sign of vout plus a noise sample, an
+// estimate from .noise because ngspice has no periodic noise analysis, and shows it tcq later.
 module pudvane_slicer_model (
     input  logic       clk,       // sampling clock, rising edge decides
     input  real        vin,       // differential input at the preamp, inp - inn, volts
@@ -40,6 +34,8 @@ module pudvane_slicer_model (
     localparam real TIME_STEP_NS = 0.01;
 
     // parameter file
+    // Lines of "name value" in SI units from +model_params=PATH replace the defaults at time 0.
+    // A testbench may also write any parameter hierarchically later on.
     initial begin : read_parameters
         string path, line, name, extra;
         real value;
@@ -81,6 +77,8 @@ module pudvane_slicer_model (
     endtask
 
     // trim DAC
+    // A higher code moves vout up, and dout = 1 means that the chain reads positive, so the
+    // self-test keeps a bit when 9 or more of its 16 decisions are 0.
     function automatic real dac_term(input logic [4:0] code, input logic test);
         dac_term = (2.0 * code - 31.0) * step / 2.0 + (test ? half_step * step : 0.0);
     endfunction
