@@ -16,7 +16,7 @@ from pudvane import devices, model, search, spice, wiring
 from pudvane.benches import frontend, trim
 
 ROOT = Path(__file__).resolve().parents[2]
-MID_CODE = 16
+MID_CODE = trim.MID_CODE
 FREQUENCY = 100e6
 NOISE_BAND = (1e6, 1e9)
 OVERDRIVE = 10e-3
@@ -256,19 +256,14 @@ def main():
         for index, name in enumerate(("c_out", "c_go", "c_gate")):
             parameters[name] = sum(side[index] for side in sides) / 2
 
-        parameters["gain_dc"], ratio = frontend.dc_transfer(session, corner.folder)
         transistors = transistor_gain(session)
         output_rms = output_noise(session, corner.folder)
-        parameters["noise_rms"] = output_rms / parameters["gain_dc"]
         parameters["half_step"] = half_step(session, corner.vdd)
+        thresholds, bistable, parameters["gain_dc"], ratio, middle = trim.mid_code(corner, session)
 
-        thresholds, bistable = frontend.thresholds_from_sweeps(session, corner.vdd, corner.folder)
-        if not all(math.isfinite(thresholds[code]) for code in (MID_CODE - 1, MID_CODE)):
-            raise ValueError("the preamp cannot be balanced at codes 15 and 16 within the sweep")
-        session.ask("alter vx dc = 0")
-        frontend.set_code(session, MID_CODE, corner.vdd)
-        middle = trim.chain_threshold(session, corner.vdd, -30e-3, 30e-3)
-
+    if not math.isfinite(thresholds[MID_CODE - 1]):
+        raise ValueError("the preamp cannot be balanced at code 15 within the sweep")
+    parameters["noise_rms"] = output_rms / parameters["gain_dc"]
     latch_share = middle * ratio - thresholds[MID_CODE]
     parameters["step"], _ = search.step_and_span(thresholds)
     parameters["offset"] = -((thresholds[MID_CODE - 1] + thresholds[MID_CODE]) / 2 + latch_share)

@@ -40,19 +40,35 @@ class ChainSearch(NamedTuple):
     chain: dict
 
 
-def search_chain(corner, session):
-    """Preamp thresholds, latch share, chosen code and the chain's thresholds around it."""
+class MidCode(NamedTuple):
+    thresholds: object
+    bistable: list
+    gain: float
+    ratio: float
+    middle: float
+
+
+def mid_code(corner, session):
+    """Preamp thresholds at every code, then the DC transfer and the chain's threshold at mid code.
+
+    The thresholds are read at the preamp's own input, v(inp) - v(inn), and the chain's threshold
+    at the source vx. ratio is the first over the second, which the termination's resistance
+    corner moves by up to 5 %.
+    """
     thresholds, bistable = frontend.thresholds_from_sweeps(session, corner.vdd, corner.folder)
     if not math.isfinite(thresholds[MID_CODE]):
         raise ValueError("the preamp cannot be balanced at mid code within the sweep")
     session.ask("alter vx dc = 0")
     frontend.set_code(session, MID_CODE, corner.vdd)
-    ratio = frontend.dc_transfer(session, corner.folder)[1]
+    gain, ratio = frontend.dc_transfer(session, corner.folder)
     middle = chain_threshold(session, corner.vdd, -30e-3, 30e-3)
+    return MidCode(thresholds, bistable, gain, ratio, middle)
 
-    # The sweeps read the preamp's own input and the bisections the source vx, which the
-    # termination's resistance corner sets apart by up to 5 %, so the chain works in vx.
-    thresholds = thresholds / ratio
+
+def search_chain(corner, session):
+    """Preamp thresholds, latch share, chosen code and the chain's thresholds around it, all in vx."""
+    found = mid_code(corner, session)
+    thresholds, bistable, middle = found.thresholds / found.ratio, found.bistable, found.middle
     latch_share = middle - thresholds[MID_CODE]
     predicted = search.best_code(thresholds, latch_share)
     chain = {MID_CODE: middle}
