@@ -7,10 +7,11 @@ RECORDS := doc/records
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := pudvane_preamp pudvane_latch
+# the blocks first, then the macro that places them
+DRAWN := pudvane_rxterm pudvane_bias pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
 JOBS ?= 2
 
-.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners dac clean
+.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners macro-table dac clean
 
 # the slicer deciding PRBS7 at typical
 main: $(VENV)/ready layout
@@ -29,7 +30,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# the drawn core, written to build/layout
+# every block and the macro, written to build/layout, with the macro's LEF
 # Magic exits 0 on a script it cannot parse, so each run must leave its GDS behind.
 layout:
 	mkdir -p build/layout
@@ -39,6 +40,7 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; echo "layout: $$cell.gds was not written"; exit 1; }; \
 		echo "layout: $$cell"; \
 	done
+	@test -s build/layout/pudvane_slicer.lef || { echo "layout: pudvane_slicer.lef was not written"; exit 1; }
 
 dac:
 	python3 scripts/gen_trimdac.py
@@ -72,6 +74,8 @@ wiring: layout
 	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_preamp.spice outp outn gp gn tail inp inn boost
 	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/latch.toml pudvane_latch
 	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_latch.spice ck setb resetb tail q qb fp fn ckb inp inn
+	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/slicer.toml pudvane_rxterm pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
+	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/top_wiring.py build/extracted
 
 tcq-ss-cold: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
@@ -79,6 +83,14 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot --schematic --out build/records/tcq_schematic
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --at temp=105 --out build/records/tcq_ss_hot
 	-scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold --samples 20 --out build/records/tcq_mismatch
+
+# the preamp's gain and ring-down by code, the latch's delay and the supply rejection, on the whole macro
+# extracted, at the corners and at ss, 105 C, 1.62 V (ss_hot in records/macro.toml)
+macro-table: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_ac --corner tt,ss_cold,ff_hot,ss_hot --at code=0,16,31 --samples 0 -j $(JOBS) --out build/records/macro_ac
+	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_kick --corner tt,ss_cold,ff_hot,ss_hot --at code=0,31 --samples 0 -j $(JOBS) --out build/records/macro_kick
+	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml macro_tcq psrr --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out build/records/macro_tcq
 
 # the latch's threshold and hysteresis from a slow ramp, extracted and schematic
 latch-ramp: $(VENV)/ready layout

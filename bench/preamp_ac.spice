@@ -1,4 +1,4 @@
-* Pudvane preamp AC gain at mid code
+* Pudvane preamp AC gain at one trim code
 .include circuits/pudvane_rxterm.spice
 .include circuits/pudvane_bias.spice
 .include circuits/pudvane_preamp.spice
@@ -23,13 +23,18 @@ Csn coun padn 10n
 Vck clkin 0 {vdd}
 Xck clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* mid code 16 through the logic's buffers
-Vone one 0 {vdd}
-Xb0 vss vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
-Xb1 vss vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
-Xb2 vss vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
-Xb3 vss vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
-Xb4 one vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+* trim code through the logic's buffers, mid code unless --at code=N
+.param code=16
+Vc0 codein0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vc1 codein1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 codein2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 codein3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 codein4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Xb0 codein0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xb1 codein1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xb2 codein2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xb3 codein3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
+Xb4 codein4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
 
 Xdut vdd vss padp padn ibias clk vss code0 code1 code2 code3 code4 dout doutb pudvane_slicer
 

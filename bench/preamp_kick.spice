@@ -16,14 +16,20 @@ Csn coun 0 10n
 Vck clkin 0 {vdd}
 Xck clkin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* code 16 to 17 at 5 ns, 50 ps edge into the logic's buffer
-Vone one 0 {vdd}
-Vlsb lsb 0 pwl(0 0 5n 0 5.05n {vdd})
-Xb0 lsb vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
-Xb1 vss vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
-Xb2 vss vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
-Xb3 vss vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
-Xb4 one vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+* LSB toggled at 5 ns from the starting code, 50 ps edge into the logic's buffer
+* Code 16 steps to 17, code 0 to 1 and code 31 to 30.
+.param code=16
+Vc0 codein0 0 pwl(0 {vdd*(floor(code/1)-2*floor(code/2))} 5n {vdd*(floor(code/1)-2*floor(code/2))}
++ 5.05n {vdd*(1-floor(code/1)+2*floor(code/2))})
+Vc1 codein1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 codein2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 codein3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 codein4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Xb0 codein0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+Xb1 codein1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+Xb2 codein2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+Xb3 codein3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
+Xb4 codein4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
 
 Xdut vdd vss padp padn ibias clk vss code0 code1 code2 code3 code4 dout doutb pudvane_slicer
 

@@ -6,7 +6,7 @@
 XMREF ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * We pass the diode voltage to the mirror gates through 5 kohm so that noise on the ibias pin is
 * filtered by the gate load before it reaches the tails. Gate loads draw no DC, so vbn equals the diode voltage.
-* 5 kohm at w=0.5: about 46 squares of 48 ohm
+* 5 kohm at w=0.5: about 46 squares of 48 ohm, drawn as two segments of 23 um in series
 XRVBN ibias vbn sky130_fd_pr__res_generic_po w=0.5 l=46
 
 * vbp branch, 40 uA
@@ -24,6 +24,7 @@ XMNG vbg vbg vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.1
 
 * vcm replica, 20 uA
 * 13 kohm drops 0.26 V, which leaves the preamp tail 80 mV over its Vdsat at ff_hot, where poly is low
+* drawn as a serpentine of six 20 um segments in series
 XRCM vdd cmtop sky130_fd_pr__res_generic_po w=0.5 l=120
 * W=15.5 L=0.35: the input device scaled by 20/240, body on its own source like the input pair.
 * One finger tracks the input pair's 10 um fingers better than two of 7.75 um
@@ -40,13 +41,4 @@ XMNCM vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMCM1 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMCM2 vdd vcm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* wire loads
-* vbn, vbp, vbg and vcm run to the preamp and DAC
-Cwvbn vbn vss 20f
-Cwvbp vbp vss 20f
-Cwvbg vbg vss 15f
-Cwvcm vcm vss 25f
-* local nets
-Cwibias ibias vss 3f
-Cwcmtop cmtop vss 3f
 .ends pudvane_bias

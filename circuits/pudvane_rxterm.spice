@@ -27,10 +27,4 @@ XMHNN inn test_en vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 * W=1 PMOS: minimum useful width, it rarely conducts at these common modes
 XMHPP inp test_en_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHPN inn test_en_b vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-* inp and inn run to the preamp input pair
-Cwinp inp vss 10f
-Cwinn inn vss 10f
-Cwtestb test_en_b vss 4f
 .ends pudvane_rxterm

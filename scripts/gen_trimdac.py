@@ -35,13 +35,6 @@ HALF_L = 2 * UNIT_L
 SWITCH_W = 0.42
 SWITCH_L = 0.15
 
-# wire load estimates, fF
-GATE_WIRE = 5
-BIAS_WIRE = 10
-TAIL_WIRE = 0.3
-CODE_WIRE_BASE = 1
-CODE_WIRE_PER_UNIT = 0.5
-
 DIFFUSION = 0.29
 
 
@@ -117,25 +110,6 @@ def netlist():
         mosfet("XMSHP", "gp", "test_en", "tailh", "vss", NFET, SWITCH_W, SWITCH_L),
     ]
 
-    lines += [
-        "",
-        "* wire loads",
-        "* gate nodes and bias along the unit row",
-        "Cwgp gp vss %gf" % GATE_WIRE,
-        "Cwgn gn vss %gf" % GATE_WIRE,
-        "Cwvbg vbg vss %gf" % BIAS_WIRE,
-        "* code lines grow with the units they reach",
-    ]
-    for bit in range(BITS):
-        load = CODE_WIRE_BASE + CODE_WIRE_PER_UNIT * 2**bit
-        lines.append("Cwcode%d code%d vss %gf" % (bit, bit, load))
-        lines.append("Cwcode%d_b code%d_b vss %gf" % (bit, bit, load))
-    lines.append("Cwtest test_en vss %gf" % CODE_WIRE_BASE)
-    lines.append("Cwtest_b test_b vss %gf" % CODE_WIRE_BASE)
-    lines.append("* unit tails")
-    for unit in range(UNITS):
-        lines.append("Cwtail%d tail%d vss %gf" % (unit, unit, TAIL_WIRE))
-    lines.append("Cwtailh tailh vss %gf" % TAIL_WIRE)
     lines += [".ends pudvane_trimdac", ""]
     return "\n".join(lines)
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +39,12 @@ class Corner:
 
     def includes(self):
         return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+    def top_level(self):
+        """The top level's schematic, unless the netlist brings the drawn macro itself."""
+        if re.search(r"^\s*\.subckt\s+pudvane_slicer\s", self.netlist.read_text(), re.I | re.M):
+            return ""
+        return '.include "circuits/pudvane_slicer.spice"\n'
 
 
 def code_sources(vdd):

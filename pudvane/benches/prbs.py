@@ -38,8 +38,7 @@ def data_source(name, node, bits, sign):
 def deck(corner, bits):
     stop = len(bits) * BIT_TIME + SAMPLE_PHASE + READ_DELAY + 0.5e-9
     return f"""* Pudvane PRBS7 at 500 Mb/s
-{corner.includes()}.include "circuits/pudvane_slicer.spice"
-
+{corner.includes()}{corner.top_level()}
 * supply with 100 MHz ripple, reference, clean supply for the bench's cells
 Vdd vdd 0 dc {corner.vdd} sin({corner.vdd} {RIPPLE} {RIPPLE_FREQUENCY:g})
 Vss vss 0 0
