@@ -141,7 +141,8 @@ datasheet-runs: $(VENV)/ready layout
 PYTHON_EXE ?= python3
 plots: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/plots.txt python3 scripts/plots.py
-	@for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#pudvane_}.png || exit 1; done
+	@for cell in $(filter-out pudvane_slicer,$(DRAWN)); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/plots/layout_$${cell#pudvane_}.png || exit 1; done
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pudvane_slicer.gds doc/plots/layout_slicer.png --labels
 
 wakeup: $(VENV)/ready layout
 	mkdir -p $(RECORDS)

@@ -124,7 +124,7 @@ if {[catch {
     set left [expr {$bias_x1 - 1.8}]
     set right [expr {$latch_x2 + 3.5}]
     set bottom [expr {$pre_y1 - 1.2}]
-    set top [expr {$dac_y2 + 4.0}]
+    set top [expr {$dac_y2 + 5.5}]
     set vss_x [expr {$left + 1.2}]
     set vdd_x [expr {$right - 1.2}]
 
@@ -188,21 +188,35 @@ if {[catch {
     set mid [expr {([lindex [edges pudvane_rxterm] 1] + $bias_y2) / 2}]
     m3 $x $y $x $mid $tx $mid $tx $ty
 
-    # test_en to the termination and the DAC, above the DAC
+    # Code and test pins fanned out along the top edge, each line stepping aside at its own
+    # height so that none crosses another
+    set pitch 6.0
+    set names {code4 code3 code2 code1 code0 test_en}
+    set xs [lmap net $names { pin_x pudvane_trimdac $net }]
+    set centre [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+    set count [llength $names]
+    set base [expr {$dac_y2 + 0.8}]
+    set targets {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [lindex $xs $i]
+        set target [expr {$centre + ($i - ($count - 1) / 2.0) * $pitch}]
+        set step [expr {$target < $x ? $i : $count - 1 - $i}]
+        set y [expr {$base + $step * 0.7}]
+        m3 $x [pin_y pudvane_trimdac [lindex $names $i]] $x $y $target $y $target [expr {$top - 0.15}]
+        lappend targets $target
+    }
+    foreach net {dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 test_en} x $targets {
+        boundary_pin $net metal3 $x [expr {$top - 0.3}]
+    }
+
+    # test_en down to the termination, in metal4 above the fan-out
     set test_y [expr {$top - 1.5}]
     lassign [pin pudvane_rxterm test_en] - x y
-    lassign [pin pudvane_trimdac test_en] - dx dy
+    set tx [lindex $targets end]
     m3 $x $y $x $test_y
     via3 $x $test_y
-    m4 $x $test_y $dx $test_y
-    via3 $dx $test_y
-    m3 $dx $dy $dx [expr {$top - 0.15}]
-    boundary_pin test_en metal3 $dx [expr {$top - 0.3}]
-    foreach bit {0 1 2 3 4} {
-        lassign [pin pudvane_trimdac code$bit] - x y
-        m3 $x $y $x [expr {$top - 0.15}]
-        boundary_pin dac_code$bit metal3 $x [expr {$top - 0.3}]
-    }
+    m4 $x $test_y $tx $test_y
+    via3 $tx $test_y
 
     # input edge
     foreach net {padp padn} {
@@ -221,7 +235,7 @@ if {[catch {
     boundary_pin clk metal3 [expr {$right - 0.3}] $clock_y
 
     # decisions out above the latch
-    foreach net {doutb dout} rise {1.0 2.0} {
+    foreach net {doutb dout} rise {1.0 4.0} {
         lassign [drop pudvane_latch $net] x y
         set oy [expr {$latch_y2 + $rise}]
         m4 $x $y $x $oy

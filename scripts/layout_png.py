@@ -19,12 +19,29 @@ LAYERS = [
     (71, 20, 0x26C6DA),
 ]
 
+# label layers of metal 3 and metal 4, and a free layer to show the top cell's labels on
+LABELS = [(70, 5), (71, 5)]
+PINS = (255, 0)
+
+
+def placed(text, box, dbu):
+    """A label turned along the top edge, and set inside the outline at the right edge."""
+    text = text.dup()
+    x, y = text.x * dbu, text.y * dbu
+    if y > box.top - 0.02 * box.height():
+        text.trans = db.Trans(db.Trans.R90, text.trans.disp)
+        text.halign = db.Text.HAlignRight
+    elif x > box.right - 0.02 * box.width():
+        text.halign = db.Text.HAlignRight
+    return text
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--size", type=int, default=900, help="longer side in pixels")
+    parser.add_argument("--labels", action="store_true", help="print the top cell's port labels")
     args = parser.parse_args()
 
     layout = db.Layout()
@@ -42,7 +59,10 @@ def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view.set_config("text-visible", "true" if args.labels else "false")
+    view.set_config("default-text-size", str(max(box.width(), box.height()) / 60))
+    view.set_config("apply-text-trans", "true")
+    view.set_config("text-font", "3")
     index = view.load_layout(args.gds, True)
     view.max_hier()
     view.clear_layers()
@@ -53,6 +73,18 @@ def main():
         node.frame_color = colour
         node.dither_pattern = 0
         node.transparent = False
+        view.insert_layer(view.end_layers(), node)
+    # The top cell's own labels go on a layer of their own, so the blocks' labels stay hidden.
+    if args.labels:
+        shown = view.cellview(index).layout()
+        pins = shown.layer(*PINS)
+        for layer, datatype in LABELS:
+            for shape in shown.top_cell().shapes(shown.layer(layer, datatype)).each(db.Shapes.STexts):
+                shown.top_cell().shapes(pins).insert(placed(shape.text, box, shown.dbu))
+        node = lay.LayerPropertiesNode()
+        node.source = f"{PINS[0]}/{PINS[1]}@{index + 1}"
+        node.frame_color = 0x000000
+        node.fill_color = 0x000000
         view.insert_layer(view.end_layers(), node)
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
     view.save_image_with_options(args.png, width, height, 0, 2, 0, db.DBox(), False)
