@@ -136,12 +136,12 @@ def test_intrinsic_capacitance_follows_the_mode_and_junctions_their_terminal():
     forward = model.terminal_matrix(values, reverse=False)
     backward = model.terminal_matrix(values, reverse=True)
     g, d, s, b = range(4)
-    assert forward[g, s] == pytest.approx(-18e-15)
-    assert backward[g, d] == pytest.approx(-18e-15)
-    assert backward[g, s] == pytest.approx(0.0)
-    assert forward[d, d] == pytest.approx(4e-15)
-    assert backward[d, d] == pytest.approx(10e-15 + 4e-15)
-    assert forward[b, s] == backward[b, s] == pytest.approx(-6e-15)
+    assert forward[g, s] == pytest.approx(-18e-15, abs=1e-21)
+    assert backward[g, d] == pytest.approx(-18e-15, abs=1e-21)
+    assert backward[g, s] == pytest.approx(0.0, abs=1e-21)
+    assert forward[d, d] == pytest.approx(4e-15, abs=1e-21)
+    assert backward[d, d] == pytest.approx(10e-15 + 4e-15, abs=1e-21)
+    assert forward[b, s] == backward[b, s] == pytest.approx(-6e-15, abs=1e-21)
 
 
 def test_the_mode_of_nmos_and_pmos():
@@ -158,9 +158,9 @@ def test_wires_to_ground_to_the_other_side_and_to_the_gate():
     wires = [("outp", "vss", 10e-15), ("outp", "outn", 3e-15), ("outp", "gp", 2e-15),
              ("gp", "vdd", 50e-15), ("gp", "gn", 5e-15), ("outn", "vss", 99e-15), ("inn", "outp", 4e-15)]
     c_out, c_go, c_gate = model.node_loads([], wires, SIDE)
-    assert c_out == pytest.approx(10e-15 + 2 * 3e-15 + 4e-15)
-    assert c_go == pytest.approx(2e-15)
-    assert c_gate == pytest.approx(50e-15 + 2 * 5e-15)
+    assert c_out == pytest.approx(10e-15 + 2 * 3e-15 + 4e-15, abs=1e-21)
+    assert c_go == pytest.approx(2e-15, abs=1e-21)
+    assert c_gate == pytest.approx(50e-15 + 2 * 5e-15, abs=1e-21)
 
 
 def test_a_follower_gives_its_gate_capacitance_as_c_go():
@@ -168,8 +168,8 @@ def test_a_follower_gives_its_gate_capacitance_as_c_go():
     values = device(cgg=9e-15, cgs=-8e-15, cgd=-1e-15, csg=-8e-15, css=8e-15, cdg=-1e-15, cdd=1e-15)
     matrix = model.terminal_matrix(values, reverse=False)
     c_out, c_go, c_gate = model.node_loads([(("gp", "vss", "outp", "outp"), matrix)], [], SIDE)
-    assert c_go == pytest.approx(8e-15)
-    assert c_gate == pytest.approx(1e-15)
+    assert c_go == pytest.approx(8e-15, abs=1e-21)
+    assert c_gate == pytest.approx(1e-15, abs=1e-21)
     assert c_out == pytest.approx(0.0, abs=1e-20)
 
 
@@ -178,7 +178,7 @@ def test_a_follower_gives_its_gate_capacitance_as_c_go():
 def test_capacitors_of_one_subcircuit_only():
     text = (CASES / "model_wiring.spice").read_text()
     found = wiring.capacitors(text, "block")
-    assert found == [("a", "b", pytest.approx(2e-15)), ("a", "vss", pytest.approx(1.5e-15))]
+    assert found == [("a", "b", pytest.approx(2e-15, abs=1e-21)), ("a", "vss", pytest.approx(1.5e-15, abs=1e-21))]
     with pytest.raises(ValueError):
         wiring.capacitors(text, "missing")
     with pytest.raises(ValueError):

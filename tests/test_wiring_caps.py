@@ -12,9 +12,9 @@ import wiring_caps  # noqa: E402
 def test_a_coupling_capacitor_counts_on_both_of_its_nets():
     lines = (ROOT / "tests" / "cases" / "wiring_caps.spice").read_text().splitlines()
     totals = wiring_caps.wiring(lines, ["a", "b", "c"])
-    assert totals["a"] == pytest.approx(3.5e-15)
-    assert totals["b"] == pytest.approx(2e-15)
-    assert totals["c"] == pytest.approx(0.5e-15)
+    assert totals["a"] == pytest.approx(3.5e-15, abs=1e-21)
+    assert totals["b"] == pytest.approx(2e-15, abs=1e-21)
+    assert totals["c"] == pytest.approx(0.5e-15, abs=1e-21)
 
 
 def test_a_netlist_without_capacitors_is_an_error():
