@@ -118,15 +118,17 @@ mismatch-corners: $(VENV)/ready layout
 clean:
 	rm -rf build
 
-# operating points, AC and code sweeps of the schematic blocks in the slicer, then at the crossings
+# operating points, AC and code sweeps of the termination, bias and DAC in the slicer, then at the crossings
+# bias_op, rxterm_ac and trimdac_codes read the blocks' devices by name, which only a schematic keeps,
+# so every run here is of the schematics.
 .PHONY: block-tables
 block-tables: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
-	scripts/record.sh $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes preamp_op startup trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/records/blocks
-	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml trimdac_codes --corner tt --samples 20 -j 2 --out build/records/blocks_mismatch
-	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ss_cold --at temp=105 --samples 0 -j 2 --out build/records/blocks_ss_hot
-	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at temp=-40 --at vdd=1.62 --samples 0 -j 2 --out build/records/blocks_ff_cold_low
-	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at vdd=1.62 --samples 0 -j 2 --out build/records/blocks_ff_hot_low
+	scripts/record.sh $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes preamp_op startup trim --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 2 --out build/records/blocks
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml trimdac_codes --corner tt --samples 20 --schematic -j 2 --out build/records/blocks_mismatch
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ss_cold --at temp=105 --samples 0 --schematic -j 2 --out build/records/blocks_ss_hot
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at temp=-40 --at vdd=1.62 --samples 0 --schematic -j 2 --out build/records/blocks_ff_cold_low
+	scripts/record.sh -a $(RECORDS)/block_tables.txt signoff sim records/blocks.toml bias_op rxterm_ac trimdac_codes --corner ff_hot --at vdd=1.62 --samples 0 --schematic -j 2 --out build/records/blocks_ff_hot_low
 
 # datasheet curves and special cases from records/datasheet.toml, then its plots
 # The trim run over 20 samples is kept whatever its rows give, as the offset table's is.

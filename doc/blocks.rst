@@ -6,16 +6,20 @@ These three blocks sit around the preamplifier. The termination and test mux
 (``pudvane_bias``) turns the 20 uA reference into every mirror voltage and the
 input common mode, and the trim DAC (``pudvane_trimdac``) steers 31 unit
 currents between the preamp's gate nodes. Every device is a kit device
-(``nfet_01v8``, ``pfet_01v8``, ``res_generic_po``), every MOSFET has junction
-areas, and the nets that matter carry estimated wire loads (``Cw*`` capacitors
-to vss). The DAC netlist is typed out by ``scripts/gen_trimdac.py`` and must be
-regenerated, not edited.
+(``nfet_01v8``, ``pfet_01v8``, ``res_generic_po``) and every MOSFET has junction
+areas. The DAC netlist is typed out by ``scripts/gen_trimdac.py`` and must be
+regenerated, not edited. All three blocks are now drawn (see Layout below), so
+their schematics carry no estimated wire loads, and every row of the
+specification runs on their extracted netlists.
 
-Every figure below comes from the schematics of these three blocks, simulated in
-ngspice 45 inside the whole slicer, where the drawn preamp and latch are their
-extracted netlists. ``make block-tables`` runs the benches through
-``records/blocks.toml`` and keeps their output in
-``doc/records/block_tables.txt``, and each table names its bench. The decks
+The tables of the operating points below come from the schematics of these
+three blocks, simulated in ngspice 45 inside the whole slicer, where the drawn
+preamp and latch were their extracted netlists. ``make block-tables`` runs the
+benches through ``records/blocks.toml`` and keeps their output in
+``doc/records/block_tables.txt``, and each table names its bench. The record
+was made before these blocks were drawn, when their schematics still carried
+estimated wire loads, and it was not run again. Its benches read the blocks'
+devices by name, so the target now runs every block as a schematic. The decks
 drive the pads from 50 ohm sources through 10 nF, as the slicer benches do, and
 set the code and ``test_en`` through logic buffers. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, high resistance and capacitance) and ff_hot
@@ -380,12 +384,65 @@ The termination follows the poly, so it is highest with high-resistance poly at
 sizing these blocks (the series NMOS width and the DAC unit spread) are
 described in Design failures, Other blocks.
 
+Layout
+------
+
+Each block is drawn by a short Magic Tcl script in ``layout/`` from the kit's
+device generators, uses metal3 and below, and labels its ports on metal3 at the
+edge that faces its neighbour in the macro (see the notes on the macro). Each
+has a configuration of kind analog in ``signoff/`` with DRC, LVS, extraction and
+one row of its own on that block alone.
+
+The termination (20.5 by 23.8 um) stands its two legs one above the other,
+mirrored about the block's horizontal axis, with the centre tap joining their
+inner ends between them. The shunt gates, one n-well for every PMOS, and the
+series NMOS follow in columns toward the preamp side, and every device of the
+lower half is a mirrored copy of its twin in the upper half. The inverter sits
+on the axis. Its row holds the differential resistance at 1 MHz within 80 to
+127 ohm at every corner (bench rxterm_z), the window that the kit's sheet spread
+of -9 to +11 % and the temperature coefficient of about -6 to +7 % set. The
+extracted block reads 99.9, 109.6 and 93.1 ohm at tt, ss_cold and ff_hot, and
+its legs agree to within 2e-5 % (single ``signoff run signoff/rxterm.toml``).
+
+The bias block (47.0 by 48.4 um) puts the reference unit and every NMOS unit
+that mirrors it in one row, DN1 MNP1 MREF MNCM MNP2 DN2, with a dummy at each
+end, and the vbg diode in the same ring. The vbp diode and the vbg mirror stand
+side by side in 10 um fingers in one PMOS ring. The replica has its own n-well
+at ``cmtop`` above the last segment of its resistor, with the decoupling beside
+it. The two resistors are drawn as series segments of the generator's
+res_generic_po (two of 23 um for XRVBN, six of 20 um for XRCM) in a column at
+the left edge. Its row holds the preamp tail 40 mV or more above its Vdsat at
+the vcm of the extracted replica (bench bias_tail, at least 40 mV), because the
+mismatch of the tail and the pair comes on top of that margin. It reads 120.5,
+147.0 and 87.5 mV at tt, ss_cold and ff_hot (single runs of bias_tail on the
+extracted bias), the same within 0.4 mV as the schematic.
+
+The trim DAC (38.0 by 75.0 um) is an array of 6 by 11 sites at a 6 um pitch with
+a ring of dummies. Bit 4's sixteen units stand four in each quadrant, bits 3, 2
+and 1 are each placed about the centre, and the half unit (L=10) spans the two
+centre sites with bit 0 beside it. Each unit's steering pair sits above its
+sink, and each row runs gp and gn side by side in metal2 between vss shields,
+to metal3 trunks 4.6 um apart that leave the block's bottom edge. The code
+lines and their inverters sit at the top edge, away from the buses. Its row
+holds the largest step within 0.5 LSB of the mean step (bench dac_steps), and
+it reads 2e-5, 0.036 and 6e-4 LSB at tt, ss_cold and ff_hot on the extracted
+array (single ``signoff run signoff/trimdac.toml``). The slicer's configuration
+holds the same figure over 20 mismatch samples at tt (row
+dac_step_error_mismatch) and the legs' balance at every corner (row
+rxterm_balance).
+
 Open points
 -----------
 
-- No sign-off row covers these three blocks on their own, and CI does not run
-  ``make block-tables``. The specification's start-up row is judged on the
-  whole slicer.
+- CI does not run ``make block-tables``, and its record predates the drawing of
+  these blocks. The specification's start-up row is judged on the whole slicer.
+- The DAC's own buses carry about 60 fF on each gate node, 19 fF of it between
+  gp and gn, where the architecture budgets 10 fF for the buses and the top
+  level together (record of ``make wiring``). The least gain at ss, 105 C,
+  1.62 V fell by 0.04 dB (16.32 to 16.28 dB), so the array stays as drawn until
+  the tuned load isolates the DAC from the gate nodes.
+- The bias block's PMOS row has no end dummies, and its resistors have no guard
+  ring.
 - At ss_cold the replica sink keeps only 44 mV over its Vdsat and runs 10 %
   low.
 - At ss_cold the gate nodes sit low, and the DAC units keep only 18 mV over

@@ -2,8 +2,9 @@ Design review
 =============
 
 The architecture (Pudvane slicer architecture) was reviewed twice by reading, against the
-specification, and its update for the corners and the drawn core once more. The first
-review found R1 to R10, the second the cases C1 to C5, the third Q1 to Q5. Each finding
+specification, its update for the corners and the drawn core once more, and its update for
+the macro, the tuned load, the peaking mode and 1 Gb/s a fourth time. The first review found
+R1 to R10, the second the cases C1 to C5, the third Q1 to Q5 and the fourth S1 to S7. Each finding
 below has its failing case, its severity, what was done about it and the run or test that
 covers it. Runs named ``make X`` keep their output in ``doc/records``, and "signoff run"
 means ``signoff run signoff/pudvane.toml``, in which the preamp and the latch are their
@@ -216,3 +217,83 @@ records. Its findings Q1 to Q5 follow.
      - The faults check of ``signoff run signoff/preamp.toml`` (boost pair, and the
        broken input-pair finger in the layout) and of ``signoff run
        signoff/pudvane.toml`` (vcm replica, caught by load_ratio).
+
+Fourth review
+-------------
+
+The update of the architecture for the whole macro, the tuned load with its peaking mode
+and the 1 Gb/s latch was reviewed by reading, against the specification and the as-built
+netlists, layout scripts and records. Nothing was simulated in the review. S1, S2, S6 and S7
+belong to the macro and have their runs. S3 and S4 belong to the tuned load and S5 to the
+1 Gb/s latch, which are not built yet, so they have no run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Raising the preamp tail from the bias block lowers the gain that it is meant to
+       restore. The bleeds hang on vbn, so 10 % more tail goes wholly into the followers,
+       gm2L/gm4 falls from 0.70 to about 0.6 and the DC gain by 2 to 3.5 dB at ss, 105 C,
+       1.62 V.
+     - serious
+     - The bias block was drawn with its currents as they were. The macro keeps the gain
+       row at mid code at every corner and at ss, 105 C, 1.62 V (16.14 dB), so no margin
+       was sought from the bias. The margin belongs to the tuned load.
+     - ``make macro-table`` (gain at the corners and ss_hot, extracted macro); signoff run
+       (preamp_gain_ss_hot).
+   * - S2
+     - The trim DAC loads the gate nodes by code, about 88 fF against 13 fF at the end
+       codes, while peaking and ring-down ran only at mid code.
+     - serious
+     - The gain, peaking and ring-down now also run at codes 0 and 31 on the macro. The
+       ring-down reads 0 at both codes and every corner, and peaking stays at or below
+       0.12 dB. The gain there is 4 to 7 dB lower, because with the inputs at vcm the end
+       codes pull the outputs 120 to 220 mV apart, which is a DC compression and not the
+       gate nodes' load (see the notes on the macro). Isolating the DAC from the gate nodes
+       is left to the tuned load, as the finding says.
+     - ``make macro-table`` (preamp_ac at codes 0, 16, 31, preamp_kick at codes 0 and 31);
+       signoff run (loop_gain_codes at every code).
+   * - S3
+     - A peaking mode that switches the gate network's conductance moves the trim step and
+       the gate network's offset gain, by up to 3.4 mV at ff_hot against the 2 mV row.
+     - serious
+     - Not built yet. The peaking mode belongs to the tuned load.
+     - none yet
+   * - S4
+     - The offset price of a small gate node left out the sinks, whose offset reaches the
+       input at 1.8 to 1.9 mV per mV. 3 sigma would pass the trim span at ss_cold.
+     - serious
+     - Not built yet. The sinks keep their 160 um2 today.
+     - none yet
+   * - S5
+     - At 1 Gb/s the latch fails on its half-phases (precharge about 0.55 ns at ss_cold),
+       which the delay to the SR output does not bound.
+     - serious
+     - Not built yet. It belongs to the 1 Gb/s latch.
+     - none yet
+   * - S6
+     - The termination window of 85 to 115 ohm ignored the resistor's temperature
+       coefficient. The crossings read 124.2 ohm at ss, 105 C and 81.5 ohm at ff, -40 C.
+     - moderate
+     - The window is 80 to 127 ohm, the kit's own spread, in the termination's
+       configuration, and the legs' balance is a row of its own at 3 %. The planted fault
+       draws one leg at half its length. Sign-off's LVS compares the resistor's length and
+       reports it too, although the architecture expected LVS to pass over it. The
+       window row still fails at tt and ff_hot, and the balance row at every corner.
+     - ``signoff run signoff/rxterm.toml`` (rxterm_zdiff and the fault); signoff run
+       (rxterm_balance and the fault).
+   * - S7
+     - A macro configuration that lists only the top cell gives LVS a schematic whose
+       leaves it cannot find, and the top wiring reached only the PRBS row.
+     - moderate
+     - ``signoff/slicer.toml`` lists the five blocks beside the macro, and the macro was
+       tried with ``signoff extract`` first. The gain, the delay and the supply rejection run
+       on the whole macro at the corners and at ss, 105 C, 1.62 V.
+     - ``signoff run signoff/slicer.toml`` (drc, lvs, pex, lef, prbs_errors);
+       ``make macro-table``; ``make wiring``.

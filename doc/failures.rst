@@ -197,3 +197,39 @@ every strap. LVS found it.
 **Layout fault not built.** The first layout fault erased vias, which left slivers that
 failed DRC, so the patched copy did not build and the fault check could not count a catch.
 The patch now skips one contact in the wiring loop.
+
+Macro
+-----
+
+**Blocks placed with another block's extent.** The first macro script read each block's
+extent into the same variables and placed the bias with the DAC's width, so the bias
+overlapped the termination's column and the left supply spine. LVS found vdd joined to vcm,
+vbn and vbg. Each block's extent is now read right before it is placed. The same draft
+mirrored the preamp's vdd trunk about the macro's origin rather than the preamp's axis,
+which left a stray via at the edge. The mirror now uses the preamp's axis.
+
+**Top-level DRC.** Three vias side by side on a supply finger left 0.27 um of metal4
+between their pads (met4.2), the via stack onto the preamp's vss ring left a metal3 pad
+under the minimum area (met3.6), and the pin squares of dout and doutb were 0.2 um apart.
+A metal4 bar now spans each row of vias, the stack carries a 0.5 um metal3 pad, and the
+decision pins are 3 um apart. Magic found all three in the script's own check.
+
+**Bias ports under the minimum area.** The first bias layout failed met3.6 at its
+right-edge port pads in the sign-off run. The pads were enlarged.
+
+**Gate-node buses of the DAC.** The drawn DAC carries about 60 fF of its own wiring on each
+gate node, against 10 fF that the architecture budgets for the DAC's buses and the top
+level together (Pudvane slicer architecture, The macro). Each of the array's rows runs gp
+and gn side by side in metal2 between vss shields, and 19 fF of each node's 60 fF is
+coupling between gp and gn. Alternating the buses' order from row to row brought the two
+nodes within 0.3 fF of each other, where they first differed by 2.9 fF. The budget is not
+met. The gain at ss, 105 C and 1.62 V fell by 0.04 dB, because each node already holds
+about 290 fF, so the buses stay until the tuned load isolates the DAC from the gate nodes.
+
+**Short leg stretched.** The half-length leg of the termination fault came out at full
+length, because the kit's res_generic_po generator stretches a resistor under 1.65 um. The
+termination script passes the generator its minimum length equal to the length it asks for.
+
+**Time step at the clock edge.** The delay bench on the macro first stopped with "timestep
+too small" at a falling clock edge with a 2 ps step. It runs with 5 ps, as the PRBS bench
+does.

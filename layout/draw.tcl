@@ -133,3 +133,29 @@ proc check_drc {} {
     puts "DRC errors: $errors"
     return $errors
 }
+
+# Clears an earlier run's views of the cell in build/layout and opens it there
+proc open_cell {cell} {
+    file mkdir build/layout
+    cd build/layout
+    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}.lef ${cell}_*.mag] {
+        file delete $old
+    }
+    load $cell
+    cellname delete "(UNNAMED)"
+    snap internal
+}
+
+# The script's exit status. A Tcl error would otherwise leave Magic with exit status 0.
+proc finish {failed message} {
+    global errors
+    if {$failed} {
+        puts stderr "layout script failed: $message"
+        exit 2
+    }
+    if {$errors != 0} {
+        puts [drc listall why]
+        exit 1
+    }
+    exit 0
+}

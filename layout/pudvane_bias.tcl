@@ -22,18 +22,9 @@ set strap_pitch 0.75
 set trunk_pitch 0.7
 set trunk_half 0.15
 
-# A Tcl error would otherwise leave Magic with exit status 0.
-if {[catch {
+set failed [catch {
     set cell pudvane_bias
-    set out build/layout
-    file mkdir $out
-    cd $out
-    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}_*.mag] {
-        file delete $old
-    }
-    load $cell
-    cellname delete "(UNNAMED)"
-    snap internal
+    open_cell $cell
 
     # rectangles of each layer in a saved cell, in um, whatever scale Magic saved it at
     proc cell_layers {file} {
@@ -505,12 +496,5 @@ if {[catch {
     puts "bias box (um): [lmap v [box values] { expr {$v * 0.005} }]"
     writeall force
     gds write $cell
-} message]} {
-    puts stderr "layout script failed: $message"
-    exit 2
-}
-if {$errors != 0} {
-    puts [drc listall why]
-    exit 1
-}
-exit 0
+} message]
+finish $failed $message

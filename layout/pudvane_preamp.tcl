@@ -1,5 +1,7 @@
 # Pudvane preamp layout, run from the project root in Magic with the sky130A setup
 
+source layout/draw.tcl
+
 # device sizes as in circuits/pudvane_preamp.spice: type, total width, length, fingers
 set sizes {
     M9   {p 1000 1    100}
@@ -36,129 +38,15 @@ set group_gap 2.4
 set strap_pitch 1.2
 set trunk_half 0.2
 
-# A Tcl error would otherwise leave Magic with exit status 0.
-if {[catch {
+set failed [catch {
     set cell pudvane_preamp
-    set out build/layout
-    file mkdir $out
-    cd $out
-    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}_*.mag] {
-        file delete $old
-    }
-    load $cell
-    cellname delete "(UNNAMED)"
-    snap internal
+    open_cell $cell
 
-    # drawing helpers, in um on the 5 nm grid
-    proc um {x} { expr {round($x * 200.0)} }
-    proc rect {layer x1 y1 x2 y2} {
-        box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-            [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-        paint $layer
-    }
-    proc hline {layer x1 x2 y half} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-    }
-    # a vertical line through every y given, the last argument being its half width
-    proc vline {layer x args} {
-        set half [lindex $args end]
-        set ys [lrange $args 0 end-1]
-        rect $layer [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
-            [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-    }
-    proc via1 {x y {flat 0}} {
-        if {$flat} { lassign {0.16 0.13} hx hy } else { lassign {0.13 0.16} hx hy }
-        rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-        rect metal2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-    proc via2 {x y} {
-        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    }
-    proc via3 {x y} {
-        rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    }
     # metal1 up to a metal3 trunk, the second via offset along x
     proc stack {x y dx} {
         via1 $x $y 1
         hline metal2 $x [expr {$x + $dx}] $y 0.14
         via2 [expr {$x + $dx}] $y
-    }
-    proc frame {layer x1 y1 x2 y2 width} {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
-        rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
-        rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
-    }
-    proc strips {layer x1 y1 x2 y2 width cut} {
-        rect $layer [expr {$x1 + $cut}] $y1 [expr {$x2 - $cut}] [expr {$y1 + $width}]
-        rect $layer [expr {$x1 + $cut}] [expr {$y2 - $width}] [expr {$x2 - $cut}] $y2
-        rect $layer $x1 [expr {$y1 + $cut}] [expr {$x1 + $width}] [expr {$y2 - $cut}]
-        rect $layer [expr {$x2 - $width}] [expr {$y1 + $cut}] $x2 [expr {$y2 - $cut}]
-    }
-
-    # Tap ring inside-out from the inner edge: 0.41 of tap, contacts on its centre line and
-    # metal1 over them. Contacts stop short of the corners, where li could not enclose them.
-    proc ring {tap box} {
-        lassign $box x1 y1 x2 y2
-        set o 0.29
-        frame ${tap}diff [expr {$x1 - 0.41}] [expr {$y1 - 0.41}] [expr {$x2 + 0.41}] [expr {$y2 + 0.41}] 0.41
-        frame li [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}] 0.17
-        frame metal1 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}] 0.23
-        strips ${tap}diffcont [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}] 0.17 0.4
-        strips mcon [expr {$x1 - $o}] [expr {$y1 - $o}] [expr {$x2 + $o}] [expr {$y2 + $o}] 0.17 0.4
-        if {$tap eq "nsub"} {
-            rect nwell [expr {$x1 - 0.71}] [expr {$y1 - 0.71}] [expr {$x2 + 0.71}] [expr {$y2 + 0.71}]
-        }
-    }
-    # a tap across a ring, joined to it at both ends
-    proc crossbar {tap box y} {
-        lassign $box x1 y1 x2 y2
-        rect ${tap}diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-        rect li [expr {$x1 - 0.2}] [expr {$y - 0.085}] [expr {$x2 + 0.2}] [expr {$y + 0.085}]
-        rect ${tap}diffcont [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]
-    }
-    # centre line of a ring's metal1
-    proc rail {box side} {
-        lassign $box x1 y1 x2 y2
-        switch $side {
-            left { expr {$x1 - 0.205} }
-            right { expr {$x2 + 0.205} }
-            bottom { expr {$y1 - 0.205} }
-            top { expr {$y2 + 0.205} }
-        }
-    }
-    proc grow {box dx dy} {
-        lassign $box x1 y1 x2 y2
-        list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-    }
-
-    # rectangles of each layer in a saved cell, in um
-    proc read_mag {file} {
-        set layers [dict create]
-        set layer ""
-        set handle [open $file]
-        foreach line [split [read $handle] "\n"] {
-            if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-            if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-                dict lappend layers $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                    [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
-            }
-        }
-        close $handle
-        return $layers
-    }
-    proc bound {rects} {
-        set x1 [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]]
-        set y1 [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]]
-        set x2 [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]]
-        set y2 [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]
-        list $x1 $y1 $x2 $y2
     }
 
     # One generator cell, at the origin until placed. It keeps the stripes of its diffusion
@@ -347,12 +235,6 @@ if {[catch {
     proc fresh {} {
         global span
         set span [dict create]
-    }
-    proc label_port {net layer x y} {
-        global ports
-        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-        label $net c $layer
-        port make [expr {[lsearch $ports $net] + 1}]
     }
 
     # unit sizes from the table; the pair only needs an even count (see below)
@@ -785,21 +667,8 @@ if {[catch {
     label_port vdd metal3 -$vdd_x [rail $tail_box top]
     label_port vss metal1 0 [rail $nmos_box top]
 
-    # the full style, which holds the latch-up rules that sign-off applies
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "DRC errors: $errors"
+    set errors [check_drc]
     writeall force
     gds write $cell
-} message]} {
-    puts stderr "layout script failed: $message"
-    exit 2
-}
-if {$errors != 0} {
-    puts [drc listall why]
-    exit 1
-}
-exit 0
+} message]
+finish $failed $message

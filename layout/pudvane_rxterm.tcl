@@ -46,18 +46,9 @@ set trunk_half 0.2
 set ring_margin 0.6
 set ring_margin_y 0.8
 
-# A Tcl error would otherwise leave Magic with exit status 0.
-if {[catch {
+set failed [catch {
     set cell pudvane_rxterm
-    set out build/layout
-    file mkdir $out
-    cd $out
-    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}_*.mag] {
-        file delete $old
-    }
-    load $cell
-    cellname delete "(UNNAMED)"
-    snap internal
+    open_cell $cell
 
     # One generator cell each, at the origin until placed, with its diffusion, stripes
     # and gate contacts in its own coordinates.
@@ -374,12 +365,5 @@ if {[catch {
     set errors [check_drc]
     writeall force $cell
     gds write $cell
-} message]} {
-    puts stderr "layout script failed: $message"
-    exit 2
-}
-if {$errors != 0} {
-    puts [drc listall why]
-    exit 1
-}
-exit 0
+} message]
+finish $failed $message

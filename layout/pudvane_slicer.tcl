@@ -10,13 +10,9 @@ source layout/draw.tcl
 set ports {vdd vss padp padn ibias clk test_en dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dout doutb}
 set leaves {pudvane_rxterm pudvane_bias pudvane_preamp pudvane_trimdac pudvane_latch}
 
-# A Tcl error would otherwise leave Magic with exit status 0.
-if {[catch {
+set failed [catch {
     set cell pudvane_slicer
-    cd build/layout
-    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}.lef] {
-        file delete $old
-    }
+    open_cell $cell
 
     # each block's extent and port labels, in its own um
     set blocks [dict create]
@@ -36,8 +32,6 @@ if {[catch {
             [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]] labels $labels dx 0 dy 0]
     }
     load $cell
-    cellname delete "(UNNAMED)"
-    snap internal
 
     # places a block with its lower left corner at x y
     proc put {leaf x y} {
@@ -296,12 +290,5 @@ if {[catch {
     writeall force $cell
     gds write $cell
     lef write $cell -hide
-} message]} {
-    puts stderr "layout script failed: $message"
-    exit 2
-}
-if {$errors != 0} {
-    puts [drc listall why]
-    exit 1
-}
-exit 0
+} message]
+finish $failed $message

@@ -50,18 +50,9 @@ set inverters {
     {test_en test_b 0.42}
 }
 
-# A Tcl error would otherwise leave Magic with exit status 0.
-if {[catch {
+set failed [catch {
     set cell pudvane_trimdac
-    set out build/layout
-    file mkdir $out
-    cd $out
-    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}_*.mag] {
-        file delete $old
-    }
-    load $cell
-    cellname delete "(UNNAMED)"
-    snap internal
+    open_cell $cell
 
     # One generator cell for each size, measured about its diffusion centre: diffusion
     # half sizes, stripe offsets and gate pads (metal1, relative).
@@ -365,12 +356,5 @@ if {[catch {
     writeall force
     gds write $cell
     puts "size: [expr {2 * ($x_edge + 0.71)}] x [expr {$top_edge - $bottom_edge}] um"
-} message]} {
-    puts stderr "layout script failed: $message"
-    exit 2
-}
-if {$errors != 0} {
-    puts [drc listall why]
-    exit 1
-}
-exit 0
+} message]
+finish $failed $message

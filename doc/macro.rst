@@ -1,0 +1,238 @@
+Macro
+=====
+
+Pudvane is delivered as one hard macro of 165.1 by 245.8 um (40335 um2 as the sign-off
+run measures the drawn shapes). All five blocks are drawn from the kit's device
+generators, one Magic Tcl script each, and ``layout/pudvane_slicer.tcl`` places their
+cells and wires them by hand. ``make layout`` draws the blocks, then the macro, and writes
+the GDS, the .mag views and the macro's LEF under ``build/layout``. None of these is
+committed.
+
+.. figure:: plots/layout_slicer.png
+
+   The macro with its pins, as ``make plots`` renders it from the GDS. The vss spine runs
+   along the left edge and the vdd spine along the right.
+
+Floorplan
+---------
+
+The signal runs from left to right. The termination and input mux sit at the left edge
+beside the preamp's input pair, with the bias block below them beside the preamp's tail,
+and a 6 um channel between this column and the preamp carries the bias lines up on
+metal3. The preamp keeps the arrangement of the drawn core, with its gate network at the
+top. The trim DAC stands above it on the same vertical axis, so that its gp and gn buses
+drop straight onto the preamp's gate-node trunks. The latch stands right of the preamp,
+1 um from its edge, with its input tracks just above the preamp's output lines.
+
+The blocks use metal3 and below, so the top level wires on metal4 over them and uses
+metal3 only in the free space between them. A net reaches a block's port through a via
+stack at the port's label. The outputs run under the latch rather than at the height of
+its input tracks, because the latch's clock-buffer tracks lie at that height, and a line
+over them would couple ``ckb`` into one output only (about 0.4 fF by hand estimate, several
+millivolts at the latch input, not simulated). For the same reason the clock comes in on metal3 below the
+latch. The inp line runs past its own trunk to the inn trunk, so that both lines have the
+same length over the same layers.
+
+The supplies are two metal4 combs. The vss spine runs up the left edge and the vdd spine
+up the right, each 1.2 um wide, and each sends 0.6 um fingers across the macro that stop
+short of the other spine, so the two nets never cross on one layer. Every finger lies on a
+block's supply rail or crosses a supply trunk and drops vias there: the latch's two power
+tracks, the preamp's vdd trunks and its vss ring, the DAC's rails, and the rails of the
+termination and the bias.
+
+Pins
+----
+
+Every pin is labelled on metal at the boundary. The coordinates are the pin rectangles'
+centres, in um from the lower left corner (the LEF's origin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 18 40
+
+   * - Pin
+     - Edge
+     - Layer
+     - Centre (x, y)
+     - Notes
+   * - padp, padn
+     - left
+     - metal3
+     - (0.3, 84.3), (0.3, 72.5)
+     - to the pads through the off-chip coupling capacitors
+   * - ibias
+     - left
+     - metal3
+     - (0.3, 5.8)
+     - 20 uA reference, sunk
+   * - dac_code4 to dac_code0
+     - top
+     - metal3
+     - (70.2 to 94.2, 245.5), 6 um apart
+     - trim code from the self-test logic, dac_code4 on the left
+   * - test_en
+     - top
+     - metal3
+     - (100.2, 245.5)
+     - test mode
+   * - clk
+     - right
+     - metal3
+     - (164.8, 89.0)
+     - sampling clock
+   * - doutb, dout
+     - right
+     - metal3
+     - (164.8, 110.9), (164.8, 113.9)
+     - decision
+   * - vss
+     - left spine
+     - metal4
+     - x 0.6 to 1.8, full height
+     - ground
+   * - vdd
+     - right spine
+     - metal4
+     - x 163.3 to 164.5, full height
+     - 1.8 V
+
+The macro is placed with its left edge toward the pads, and the self-test logic that
+drives dac_code and test_en above its top edge. The clock and the decisions leave on the
+right edge toward the clock-recovery logic. The integrator ties the two spines to the
+chip's supply grid on metal5 anywhere along their length. The LEF marks every layer up to
+metal4 as an obstruction over the whole macro, except the pins, so nothing may be routed
+across it below metal5.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Where
+   * - Schematic
+     - ``circuits/pudvane_slicer.spice`` with one hand-written block a file (the trim DAC's is
+       typed out by ``scripts/gen_trimdac.py``)
+   * - Layout (GDS, .mag) and LEF
+     - ``build/layout`` after ``make layout``
+   * - Extracted netlist, with capacitance
+     - ``build/extracted/pudvane_slicer.spice`` after ``signoff extract signoff/slicer.toml
+       pudvane_slicer``
+   * - Real-number model
+     - ``rtl/pudvane_slicer_model.sv`` (see the notes on the model)
+   * - Self-test logic
+     - ``rtl/pudvane_selftest.sv``, placed and routed apart from the macro by ``flow/run.sh``
+
+Sign-off
+--------
+
+Each block has a configuration of kind analog in ``signoff/`` with a row of its own on that
+block alone, besides DRC (Magic and KLayout), LVS and extraction. The preamp and latch
+keep theirs. The termination's row holds its differential resistance at 1 MHz within 80 to
+127 ohm, the window of the kit's sheet and temperature spread. The bias block's row holds
+the preamp tail 40 mV or more above its Vdsat at the vcm that the replica makes, because
+that margin is what the replica is for. The DAC's row holds its largest step within
+0.5 LSB of the mean step. ``signoff/slicer.toml`` lists the macro with its LEF and the five
+blocks (whose subcircuits the macro's LVS needs), and runs the PRBS row on the whole macro
+extracted flat. ``signoff/pudvane.toml`` runs every row of the specification on the five
+extracted blocks under the top level's schematic, so the top-level wiring enters only the
+macro's own configuration and the records below.
+
+Top-level wiring
+----------------
+
+``make wiring`` extracts the macro and the blocks and prints each net's capacitance on the
+macro less the blocks' own on the ports that it joins. A coupling capacitor between a top
+wire and a block's inner net counts as the top level's.
+
+.. list-table:: Top-level wiring, extracted (record of ``make wiring``, commit d89eb25)
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Net
+     - Top level
+     - Budget
+     - Pair difference
+   * - inp, inn
+     - 3.79, 3.77 fF
+     - 20 fF each
+     - 0.01 fF
+   * - gp, gn (with the DAC's own buses)
+     - 1.70, 1.69 fF (61.7, 61.9 fF)
+     - 10 fF each
+     - 0.27 fF
+   * - outp, outn
+     - 3.51, 4.42 fF
+     - 5 fF each
+     - 0.91 fF
+   * - clk
+     - 8.74 fF
+     - 20 fF
+     -
+
+The gate nodes are over their budget because of the DAC's own buses (see the notes on the
+other blocks). Each gate node already holds about 290 fF of the preamp's devices and wiring,
+so the buses' 60 fF lowered the least gain at ss, 105 C and 1.62 V by 0.04 dB (16.32 to
+16.28 dB, preamp_ac with the five blocks extracted). outn's line is 2.2 um longer than
+outp's, because the latch's inn track lies further in.
+
+On the whole macro
+------------------
+
+``make macro-table`` runs the preamp's gain and ring-down, the latch's delay and the supply
+rejection on the whole macro extracted flat, at the three corners and at ss, 105 C,
+1.62 V (ss_hot). The gain and the ring-down run with the inputs at vcm at the code named.
+The delay is from the clk pin to dout with 10 mV across the latch's inputs, set by the
+input at the pads at the code that zeroes the preamp's own offset (bench macro_tcq).
+
+.. list-table:: On the extracted macro (record of ``make macro-table``, commit d89eb25)
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+   * - Least gain to 250 MHz, code 16
+     - 18.07 dB
+     - 18.48 dB
+     - 17.58 dB
+     - 16.14 dB
+   * - Least gain to 250 MHz, codes 0 and 31
+     - 14.68, 14.64 dB
+     - 14.69, 14.57 dB
+     - 14.57, 14.53 dB
+     - 13.10, 12.98 dB
+   * - Peaking, codes 0, 16 and 31
+     - 0.11, 0.15, 0.11 dB
+     - 0.06, 0.08, 0.06 dB
+     - 0.12, 0.16, 0.12 dB
+     - 0.09, 0.11, 0.10 dB
+   * - Ring-down after a code step from codes 0 and 31
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Clock pin to dout, 10 mV at the latch
+     - 0.56 ns
+     - 0.85 ns
+     - 0.43 ns
+     - 0.80 ns
+   * - Supply rejection at 100 MHz
+     - 49.7 dB
+     - 53.1 dB
+     - 49.1 dB
+     - 50.1 dB
+
+At mid code the macro keeps the gain row everywhere, with 0.14 dB to spare at ss_hot,
+where the five blocks alone give 16.28 dB. The top level's 3.5 and 4.4 fF on the outputs
+take the rest, as the architecture's 0.036 dB per fF predicts. At codes 0 and 31 the gain
+is 4 to 7 dB lower, below the specification's 16 dB. This is not the gate nodes' load. With
+the inputs at vcm on a part without offset the end codes pull the outputs 120 to 220 mV
+apart (the kick record's levels), which moves each half's follower and boost currents and
+compresses the stage. A part is only run at an end code when its own offset needs it, and
+then its outputs are balanced again. The gain at an end code with its outputs balanced,
+which would separate the gate nodes' load from the compression, has not been run.
