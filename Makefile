@@ -22,8 +22,19 @@ tests: unit signoff
 unit: $(VENV)/ready
 	python3 -m pytest -q tests
 
+# signoff/pudvane.toml, which holds the specification's rows, takes most of the time, so it
+# starts first and the other configurations run beside it. Its report is printed when it ends,
+# and any failed run fails the target.
 signoff: $(VENV)/ready layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@signoff run signoff/pudvane.toml >build/logs/pudvane.log 2>&1 & rows=$$!; \
+	status=0; \
+	for config in $(filter-out signoff/pudvane.toml,$(CONFIGS)); do \
+		echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	wait $$rows || status=1; \
+	echo "signoff run signoff/pudvane.toml"; cat build/logs/pudvane.log; \
+	exit $$status
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
