@@ -92,20 +92,36 @@ proc rail {box side} {
     }
 }
 
-# rectangles of each layer in a saved cell, in um, and their bounds
+# rectangles of each layer in a saved cell, in um, at the scale that Magic saved it at
 proc read_mag {file} {
     set layers [dict create]
     set layer ""
+    set scale 0.005
     set handle [open $file]
     foreach line [split [read $handle] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            dict lappend layers $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
     }
     close $handle
     return $layers
+}
+# The cell that the kit's generator has just made, kept as ${cell}_$name and saved; gives
+# its layers and the bound of its paint. It draws nothing itself.
+proc keep_generated {name} {
+    global cell
+    set generated [lindex [lindex [lindex [what -list] 2] 0] 1]
+    cellname rename $generated ${cell}_$name
+    writeall force ${cell}_$name
+    set layers [read_mag ${cell}_$name.mag]
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    list $layers [bound $all]
 }
 proc bound {rects} {
     set x1 [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]]

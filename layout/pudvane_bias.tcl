@@ -26,26 +26,6 @@ set failed [catch {
     set cell pudvane_bias
     open_cell $cell
 
-    # rectangles of each layer in a saved cell, in um, whatever scale Magic saved it at
-    proc cell_layers {file} {
-        set layers [dict create]
-        set layer ""
-        set scale 0.01
-        set handle [open $file]
-        foreach line [split [read $handle] "\n"] {
-            if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
-                set scale [expr {0.01 * $a / $b}]
-            } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-                continue
-            } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-                dict lappend layers $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                    [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-            }
-        }
-        close $handle
-        return $layers
-    }
-
     # One generator cell, made at the origin. The generator puts the lower left corner of
     # the cell's paint at the box, which gives its first offset.
     set unit [dict create]
@@ -53,15 +33,8 @@ set failed [catch {
         global cell unit
         box 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__$device X$name {*}$args
-        set generated [lindex [lindex [lindex [what -list] 2] 0] 1]
-        cellname rename $generated ${cell}_$name
-        writeall force ${cell}_$name
-        set layers [cell_layers ${cell}_$name.mag]
-        set all {}
-        dict for {layer rects} $layers {
-            if {$layer ne "checkpaint"} { lappend all {*}$rects }
-        }
-        lassign [bound $all] x1 y1
+        lassign [keep_generated $name] layers paint
+        lassign $paint x1 y1
         switch -glob $device {
             nfet* { set type n }
             pfet* { set type p }

@@ -58,14 +58,7 @@ set failed [catch {
         box 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 X$name \
             w $width l $length nf $fingers guard 0 {*}$gates
-        set generated [lindex [lindex [lindex [what -list] 2] 0] 1]
-        cellname rename $generated ${cell}_$name
-        writeall force ${cell}_$name
-        set layers [read_mag ${cell}_$name.mag]
-        set all {}
-        dict for {layer rects} $layers {
-            if {$layer ne "checkpaint"} { lappend all {*}$rects }
-        }
+        lassign [keep_generated $name] layers paint
         set diff [bound [concat [dict get $layers ${type}diff] [dict get $layers ${type}mos]]]
         set covered [lmap r [dict get $layers viali] { expr {([lindex $r 0] + [lindex $r 2]) / 2} }]
         set stripes {}
@@ -76,7 +69,7 @@ set failed [catch {
             lappend bare [expr {[lsearch -real $covered $x] < 0}]
         }
         dict set unit $name [dict create type $type fingers $fingers \
-            bbox [bound $all] diff $diff stripes $stripes bare $bare \
+            bbox $paint diff $diff stripes $stripes bare $bare \
             pads [dict get $layers polycont] dx 0 dy 0]
     }
     proc get {name key} {

@@ -53,24 +53,12 @@ set failed [catch {
     # One generator cell each, at the origin until placed, with its diffusion, stripes
     # and gate contacts in its own coordinates.
     set unit [dict create]
-    proc generated {name} {
-        global cell
-        set generated [lindex [lindex [lindex [what -list] 2] 0] 1]
-        cellname rename $generated ${cell}_$name
-        writeall force ${cell}_$name
-        set layers [read_mag ${cell}_$name.mag]
-        set all {}
-        dict for {layer rects} $layers {
-            if {$layer ne "checkpaint"} { lappend all {*}$rects }
-        }
-        list $layers [bound $all]
-    }
     proc make {name type width fingers gates} {
         global unit
         box 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name \
             w $width l 0.15 nf $fingers guard 0 {*}$gates
-        lassign [generated $name] layers bbox
+        lassign [keep_generated $name] layers bbox
         set diff [bound [concat [dict get $layers ${type}diff] [dict get $layers ${type}mos]]]
         set stripes [lsort -real [lmap r [dict get $layers ${type}diffc] {
             expr {([lindex $r 0] + [lindex $r 2]) / 2}
@@ -84,7 +72,7 @@ set failed [catch {
         # lmin follows the length, because the generator stretches any leg under 1.65 um
         magic::gencell sky130::sky130_fd_pr__res_generic_po $name \
             w $leg_width l $length lmin $length guard 0
-        lassign [generated $name] layers bbox
+        lassign [keep_generated $name] layers bbox
         set body [bound [dict get $layers npolyres]]
         dict set unit $name [dict create bbox $bbox diff $body dx 0 dy 0 flipped 0]
     }

@@ -62,13 +62,10 @@ set failed [catch {
         box 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 X$name \
             w $w l $l nf 1 guard 0 {*}$gates
-        set generated [lindex [lindex [lindex [what -list] 2] 0] 1]
-        cellname rename $generated ${cell}_$name
-        writeall force ${cell}_$name
+        set layers [lindex [keep_generated $name] 0]
         select clear
         select cell X$name
         delete
-        set layers [read_mag ${cell}_$name.mag]
         lassign [bound [concat [dict get $layers ${type}diff] [dict get $layers ${type}mos]]] x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2}]
         set cy [expr {($y1 + $y2) / 2}]
