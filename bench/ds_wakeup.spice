@@ -68,7 +68,7 @@ meas tran settled when cm_error=5m fall=last
 
 * decisions read half a check after each clock edge; a positive pulse must give dout high
 * The time goes to meas as text of about six digits, which would put a read a few ns after
-* the edge before it, so we read where dout has long settled.
+* the edge before it, so the read falls where dout has long settled.
 let half = v(vdd)[length(v(vdd))-1]/2
 let last_wrong = -1
 let wrong = 0

@@ -4,7 +4,7 @@
 * reference diode
 * W=4 L=1: the unit that every NMOS mirror in the slicer ratios to, 20 uA at 5 uA per square
 XMREF ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* We pass the diode voltage to the mirror gates through 5 kohm so that noise on the ibias pin is
+* The diode voltage reaches the mirror gates through 5 kohm so that noise on the ibias pin is
 * filtered by the gate load before it reaches the tails. Gate loads draw no DC, so vbn equals the diode voltage.
 * 5 kohm at w=0.5: about 46 squares of 48 ohm, drawn as two segments of 23 um in series
 XRVBN ibias vbn sky130_fd_pr__res_generic_po w=0.5 l=46

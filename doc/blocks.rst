@@ -46,7 +46,7 @@ device at the same current density. From vdd, 13 kohm drops about 0.25 V at
 pair's 10 um fingers) with its body on its own source sets ``vcm`` one Vsg
 lower, and a W=4 L=1 unit sinks the 20 uA. The drop puts the replica's source
 close to the preamp tail voltage and leaves the tail 87 mV over its Vdsat at
-ff_hot, where the poly is low. We decouple ``vcm`` with a PMOS gate capacitor
+ff_hot, where the poly is low. A PMOS gate capacitor decouples ``vcm``
 to vdd. Its channel stays inverted at every corner because vdd - vcm is the
 resistor drop plus one Vsg, and it keeps ``vcm`` moving with vdd like the input
 pair's n-well. An NMOS gate to vss would sit at ``vcm``, 0.19 V at ss_cold,
@@ -285,7 +285,7 @@ the code and the input-referred threshold falls, as before. Every bit has its
 own inverter for the complement, NMOS 0.42 um for bits 0 to 2, 0.84 um for bit
 3 and 1.68 um for bit 4, with the PMOS twice as wide.
 
-We first trimmed at the outputs, with units of 1.5 uA. There a code moved each
+The first cut trimmed at the outputs, with units of 1.5 uA. There a code moved each
 follower's current by (2c - 31) Iu/2, up to 23 uA of the follower's 53 uA, and
 at codes far from a part's own best code one half of the boost loop passed one
 (7 bistable codes in one of 20 samples at tt). A gate-node current reaches the
@@ -309,8 +309,8 @@ that point, r0^2/(1 - (gm1 Vos/2 If)^2) with r0 near 0.75, reaches one, by this
 first-order estimate, at about 14 mV at ss_cold, 23 mV at tt and 29 mV at ff_hot. Near that edge the
 threshold step shrinks. With units of W=1.9 (span +/-27 mV at tt) the end
 codes compressed to a step of 0.4 mV at tt and turned non-monotonic in 10 of 20
-mismatch samples. That range follows the corners as the step does, so we
-size the unit at about 0.85 of it, W=1.4. The span at ss_cold is then
+mismatch samples. That range follows the corners as the step does, so the
+unit is sized at about 0.85 of it, W=1.4. The span at ss_cold is then
 +/-13 mV where +/-16 mV was the first aim, which still holds 3 sigma
 of the untrimmed offset (about 8 mV).
 
@@ -391,7 +391,8 @@ Each block is drawn by a short Magic Tcl script in ``layout/`` from the kit's
 device generators, uses metal3 and below, and labels its ports on metal3 at the
 edge that faces its neighbour in the macro (see the notes on the macro). Each
 has a configuration of kind analog in ``signoff/`` with DRC, LVS, extraction and
-one row of its own on that block alone.
+one row of its own, in a bench of the whole slicer with that block extracted and
+the other four from their schematics.
 
 The termination (20.5 by 23.8 um) stands its two legs one above the other,
 mirrored about the block's horizontal axis, with the centre tap joining their
@@ -402,7 +403,8 @@ on the axis. Its row holds the differential resistance at 1 MHz within 80 to
 127 ohm at every corner (bench rxterm_z), the window that the kit's sheet spread
 of -9 to +11 % and the temperature coefficient of about -6 to +7 % set. The
 extracted block reads 99.9, 109.6 and 93.1 ohm at tt, ss_cold and ff_hot, and
-its legs agree to within 2e-5 % (single ``signoff run signoff/rxterm.toml``).
+its legs agree to within 2e-5 % (``signoff run signoff/rxterm.toml`` and the slicer's
+balance row, CI at e650bf9).
 
 The bias block (47.0 by 48.4 um) puts the reference unit and every NMOS unit
 that mirrors it in one row, DN1 MNP1 MREF MNCM MNP2 DN2, with a dummy at each
@@ -414,8 +416,8 @@ res_generic_po (two of 23 um for XRVBN, six of 20 um for XRCM) in a column at
 the left edge. Its row holds the preamp tail 40 mV or more above its Vdsat at
 the vcm of the extracted replica (bench bias_tail, at least 40 mV), because the
 mismatch of the tail and the pair comes on top of that margin. It reads 120.5,
-147.0 and 87.5 mV at tt, ss_cold and ff_hot (single runs of bias_tail on the
-extracted bias), the same within 0.4 mV as the schematic.
+147.0 and 87.5 mV at tt, ss_cold and ff_hot (``signoff run signoff/bias.toml``, CI at
+e650bf9), the same within 0.4 mV as the schematic in an earlier single run of bias_tail.
 
 The trim DAC (38.0 by 75.0 um) is an array of 6 by 11 sites at a 6 um pitch with
 a ring of dummies. Bit 4's sixteen units stand four in each quadrant, bits 3, 2
@@ -426,7 +428,7 @@ to metal3 trunks 4.6 um apart that leave the block's bottom edge. The code
 lines and their inverters sit at the top edge, away from the buses. Its row
 holds the largest step within 0.5 LSB of the mean step (bench dac_steps), and
 it reads 2e-5, 0.036 and 6e-4 LSB at tt, ss_cold and ff_hot on the extracted
-array (single ``signoff run signoff/trimdac.toml``). The slicer's configuration
+array (``signoff run signoff/trimdac.toml``, CI at e650bf9). The slicer's configuration
 holds the same figure over 20 mismatch samples at tt (row
 dac_step_error_mismatch) and the legs' balance at every corner (row
 rxterm_balance).
@@ -449,8 +451,8 @@ Open points
   their Vdsat behind their switches (22 mV at ff, -40 C, 1.62 V). The units
   then spread by 5.5 % over the codes without mismatch, and the INL reaches
   0.12 LSB (bench trimdac_codes in the record of ``make block-tables``). The
-  trim still leaves at most 0.46 mV over 20 samples at ss_cold (record of
-  ``make mismatch-corners``).
+  trim still leaves at most 0.41 mV over 20 samples at ss_cold (record of
+  ``make mismatch-corners`` at e650bf9, all five blocks extracted).
 - The two 50 ohm termination resistors (w=3 l=3.05) mismatch by 2.8 % sigma
   each in the kit's model, and vcm is fed through about 16 kohm (the replica
   resistor and diode) with 1.6 pF of decoupling. Data reaching the pads then

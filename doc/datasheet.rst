@@ -20,10 +20,11 @@ which the tester then reads and straps.
                                            └─ TRIMDAC ◄ dac_code[4:0] ◄ self-test logic ◄ trim[4:0]
           BIAS ◄ ibias (20 uA): vcm, tail, boost-tail, gate-network and DAC currents
 
-The preamplifier and the latch are drawn, and every figure below that says "extracted"
-comes from their extracted netlists (with capacitance), beside the termination, bias and
-trim DAC, which are schematics, and the kit's logic cells. Figures marked "schematic" come
-from schematics only, and figures marked "model" from the real-number model. Every
+Pudvane is delivered as one hard macro in which all five blocks are drawn. A figure marked
+"extracted" comes from the five blocks' extracted netlists (with capacitance) under the top
+level's schematic, beside the kit's logic cells, and one marked "macro" from the whole macro
+extracted flat, its top-level wiring included. Figures marked "schematic" come from
+schematics only, and figures marked "model" from the real-number model. Every
 transistor-level figure was simulated in ngspice 45 with the kit's combined device models.
 
 Ports
@@ -69,7 +70,86 @@ Ports
      - output
      - high from the end of the search until test_en falls
 
-A positive differential input (padp above padn) gives dout high.
+A positive differential input (padp above padn) gives dout high. The self-test logic
+(rst_n, trim[4:0], code[4:0] and done) is delivered as RTL and placed apart from the macro.
+It drives the macro's dac_code[4:0] pins.
+
+Macro
+-----
+
+The macro is 165.1 by 245.8 um. Its signal runs from the pads at the left edge to the
+decisions at the right edge, with the trim code and test_en entering at the top.
+
+.. figure:: plots/layout_slicer.png
+
+   The macro with its pins, rendered from the GDS by ``make plots``. From the left: the
+   termination above the bias block, the preamp with the trim DAC above it, and the latch.
+   The vss spine runs along the left edge and the vdd spine along the right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 30
+
+   * - Pin
+     - Edge
+     - Layer
+     - Centre (x, y), um from the lower left corner
+   * - padp, padn
+     - left
+     - metal3
+     - (0.3, 84.3), (0.3, 72.5)
+   * - ibias
+     - left
+     - metal3
+     - (0.3, 5.8)
+   * - dac_code4 to dac_code0
+     - top
+     - metal3
+     - (70.2, 245.5) to (94.2, 245.5), 6 um apart
+   * - test_en
+     - top
+     - metal3
+     - (100.2, 245.5)
+   * - clk
+     - right
+     - metal3
+     - (164.8, 89.0)
+   * - doutb, dout
+     - right
+     - metal3
+     - (164.8, 110.9), (164.8, 113.9)
+   * - vss
+     - left
+     - metal4
+     - spine from x 0.6 to 1.8 um, full height
+   * - vdd
+     - right
+     - metal4
+     - spine from x 163.3 to 164.5 um, full height
+
+Place the macro with its left edge toward the pads and keep padp and padn short and
+alike, since they carry the 10 mV input. The self-test logic sits above the top edge and
+the clock-recovery logic to the right. Tie the two metal4 spines to the chip's grid on
+metal5 along their length. The LEF covers metal1 to metal4 with obstructions over the
+whole macro, so route nothing across it below metal5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Where
+   * - Schematic
+     - ``circuits/pudvane_slicer.spice`` and one file a block
+   * - GDS, .mag and LEF
+     - ``build/layout`` after ``make layout``
+   * - Extracted netlist (capacitance)
+     - ``signoff extract signoff/slicer.toml pudvane_slicer`` writes
+       ``build/extracted/pudvane_slicer.spice``
+   * - Real-number model
+     - ``rtl/pudvane_slicer_model.sv``
+   * - Self-test logic
+     - ``rtl/pudvane_selftest.sv``
 
 Operating conditions
 --------------------
@@ -105,12 +185,14 @@ Performance
 
 The table holds every row of the specification and the project's own rows. Each figure is
 the worst over the row's corners and samples. The figures come from CI (``.ci/run``, which
-calls ``make tests`` and so ``signoff run`` on the latch, preamp and slicer configurations)
-on a clean clone at commit d0807a5, where all three ended in SIGNOFF PASS. "Extracted"
-means the drawn preamp and latch from their extracted netlists beside the schematic blocks,
-and the sign-off report calls such a figure "met on the schematic" because some cells of its
-deck are schematics. "Model" figures come from the real-number model in Icarus, with its
-parameters from the same corner's transistor runs.
+calls ``make tests`` and so ``signoff run`` on every configuration in ``signoff/``) on a clean
+clone at commit e650bf9, where all seven runs ended in SIGNOFF PASS. "Extracted" means the five
+drawn blocks from their extracted netlists under the top level's schematic, and the sign-off
+report calls such a figure "met on the schematic" because the kit's logic cells in its deck
+are schematics. A figure from a block's own configuration ("extracted DAC", for example)
+has that block extracted and the other four from their schematics, in the same bench as
+the slicer's row. "Macro" means the whole macro extracted flat. "Model" figures come from the
+real-number model in Icarus, with its parameters from the same corner's transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -125,253 +207,303 @@ parameters from the same corner's transistor runs.
      - Run
    * - preamp_gain, least gain from 1 MHz to 250 MHz, preamp configuration
      - >= 16 dB
-     - 17.90 dB
+     - 17.91 dB
      - ff_hot
-     - extracted
+     - extracted preamp
      - preamp_ac
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_gain, in the slicer
      - >= 16 dB
-     - 17.78 dB
+     - 17.74 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_gain_ff_low_supply, ff, 105 C, 1.62 V
      - >= 16 dB
-     - 17.29 dB
+     - 17.26 dB
      - crossing
      - extracted
      - preamp_ac
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_gain_ss_hot, ss, 105 C, 1.62 V
      - >= 16 dB
-     - 16.32 dB
+     - 16.28 dB
      - crossing
      - extracted
      - preamp_ac
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_peaking
      - <= 3 dB
-     - 0.19 dB
+     - 0.16 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_hysteresis
      - <= 0.5 mV
      - 0.013 mV
      - ss_cold
      - extracted
      - preamp_sweep
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_stability, ring-down after a code step
      - <= 0.5
      - 0
      - every corner
      - extracted
      - preamp_kick
-     - CI, d0807a5
+     - CI, e650bf9
    * - preamp_stability_mismatch
      - <= 0.5
      - 0
      - every sample
      - extracted
      - preamp_kick
-     - CI, d0807a5
+     - CI, e650bf9
    * - load_ratio, gm2L/gm4
      - <= 0.85
-     - 0.767
+     - 0.763
      - ss_cold
      - extracted
      - preamp_ratio
-     - CI, d0807a5
+     - CI, e650bf9
    * - load_ratio_mismatch
      - <= 0.85
-     - 0.771
-     - tt, sample 17
+     - 0.733
+     - tt, sample 13
      - extracted
      - preamp_ratio
-     - CI, d0807a5
+     - CI, e650bf9
    * - gate_ratio, gm7/gm5
      - <= 0.85
      - 0.655
      - ss_cold
      - extracted
      - preamp_ratio
-     - CI, d0807a5
+     - CI, e650bf9
    * - gate_ratio_mismatch
      - <= 0.85
-     - 0.663
-     - tt, sample 1
+     - 0.660
+     - tt, sample 12
      - extracted
      - preamp_ratio
-     - CI, d0807a5
+     - CI, e650bf9
    * - loop_gain_codes, boost-loop gain, worst of 32 codes
      - <= 0.85
-     - 0.596
+     - 0.590
      - ss_cold
      - extracted
      - loop_gain
-     - CI, d0807a5
+     - CI, e650bf9
    * - loop_gain_codes_mismatch
      - <= 0.85
-     - 0.594
-     - tt, sample 17
+     - 0.560
+     - tt, sample 7
      - extracted
      - loop_gain
-     - CI, d0807a5
+     - CI, e650bf9
    * - trim_bistable_codes
      - 0 codes
      - 0
      - every sample
      - extracted
      - trim
-     - CI, d0807a5
-   * - dac_step_error, largest DAC step against the mean
+     - CI, e650bf9
+   * - trimdac_step_error, largest DAC step against the mean, DAC configuration
+     - <= 0.5 LSB
+     - 0.036 LSB
+     - ss_cold
+     - extracted DAC
+     - dac_steps
+     - CI, e650bf9
+   * - dac_step_error, in the slicer
      - <= 0.5 LSB
      - 0.036 LSB
      - ss_cold
      - extracted
      - dac_steps
-     - CI, d0807a5
+     - CI, e650bf9
+   * - dac_step_error_mismatch
+     - <= 0.5 LSB
+     - 0.281 LSB
+     - tt, sample 20
+     - extracted
+     - dac_steps
+     - CI, e650bf9
+   * - rxterm_zdiff, differential resistance at 1 MHz, termination configuration
+     - 80 to 127 ohm
+     - 93.1 to 109.6 ohm
+     - ff_hot, ss_cold
+     - extracted termination
+     - rxterm_z
+     - CI, e650bf9
+   * - rxterm_balance, legs' balance
+     - <= 3 %
+     - 1.4e-5 %
+     - ss_cold
+     - extracted
+     - rxterm_z
+     - CI, e650bf9
+   * - tail_margin, preamp tail over its Vdsat at the replica's vcm, bias configuration
+     - >= 40 mV
+     - 87.5 mV
+     - ff_hot
+     - extracted bias
+     - bias_tail
+     - CI, e650bf9
    * - prbs_errors_tt, PRBS7 at 10 mV
      - 0
      - 0
      - tt
      - extracted
      - prbs
-     - CI, d0807a5
+     - CI, e650bf9
    * - prbs_errors, trim code from the corner's own sweep
      - 0
      - 0
      - every corner
      - extracted
      - prbs
-     - CI, d0807a5
+     - CI, e650bf9
+   * - prbs_errors, whole macro, slicer configuration
+     - 0
+     - 0
+     - every corner
+     - macro
+     - prbs
+     - CI, e650bf9
    * - tcq, clock pin to SR output at 10 mV overdrive, latch configuration
      - <= 1.0 ns
      - 0.888 ns
      - ss_cold
-     - extracted
+     - extracted latch
      - latch_tcq
-     - CI, d0807a5
+     - CI, e650bf9
    * - tcq, in the slicer
      - <= 1.0 ns
      - 0.882 ns
      - ss_cold
      - extracted
      - latch_tcq
-     - CI, d0807a5
+     - CI, e650bf9
    * - offset_trimmed, preamp and latch at the best code
      - <= 2 mV
-     - 0.73 mV
-     - tt, sample 13
+     - 0.76 mV
+     - tt, sample 8
      - extracted
      - trim
-     - CI, d0807a5
+     - CI, e650bf9
    * - offset_untrimmed (reported)
      - none
-     - 0.14 to 4.05 mV
+     - 0.19 to 5.29 mV
      - tt, 20 samples
      - extracted
      - trim
-     - CI, d0807a5
+     - CI, e650bf9
    * - psrr, input-referred at 100 MHz
      - >= 30 dB
-     - 46.9 dB
+     - 48.9 dB
      - ff_hot
      - extracted
      - psrr
-     - CI, d0807a5
+     - CI, e650bf9
    * - psrr_mismatch
      - >= 30 dB
-     - 39.6 dB
-     - tt, sample 2
+     - 40.3 dB
+     - tt, sample 1
      - extracted
      - psrr
-     - CI, d0807a5
+     - CI, e650bf9
    * - selftest_code, against the best code
      - <= 1 LSB
-     - 0 LSB
-     - every sample
+     - 1 LSB
+     - tt, sample 3
      - extracted
      - selftest
-     - CI, d0807a5
+     - CI, e650bf9
    * - power at 500 Mb/s
      - <= 3 mW
      - 1.49 mW
      - tt
      - extracted
      - prbs
-     - CI, d0807a5
+     - CI, e650bf9
    * - startup, pads open
      - <= 500 ns
-     - 87.5 ns
+     - 88.5 ns
      - ss_cold
      - extracted
      - startup
-     - CI, d0807a5
+     - CI, e650bf9
    * - model_gain, model against the preamp at 100 MHz
      - <= 1 dB
-     - 0.019 dB
+     - 0.013 dB
      - ss_cold
      - model against extracted
      - model
-     - CI, d0807a5
+     - CI, e650bf9
    * - model_sensitivity, errors at 5 mV with noise (reported)
      - 0
      - 0
      - every corner
      - model
      - model
-     - CI, d0807a5
+     - CI, e650bf9
    * - model_750m, errors at 750 Mb/s (reported)
      - 0
      - 0
      - tt
      - model
      - model
-     - CI, d0807a5
+     - CI, e650bf9
    * - logic_bench, failed checks
      - 0
      - 0
      -
      - logic and model, Icarus
      - logic_tb
-     - CI, d0807a5
+     - CI, e650bf9
    * - logic_reset, unknown outputs after reset
      - 0
      - 0
      -
      - logic, Icarus
      - logic_tb
-     - CI, d0807a5
+     - CI, e650bf9
    * - logic_setup, worst setup slack
      - >= 0 ns
      - 1.22 ns
      - slow
      - routed logic
      - logic_flow
-     - CI, d0807a5
+     - CI, e650bf9
    * - logic_hold, worst hold slack
      - >= 0 ns
      - 0.114 ns
      - fast
      - routed logic
      - logic_flow
-     - CI, d0807a5
+     - CI, e650bf9
    * - logic_route, violations after routing
      - 0
      - 0
      -
      - routed logic
      - logic_flow
-     - CI, d0807a5
+     - CI, e650bf9
 
-Over 20 samples at ss_cold and at ff_hot (``make mismatch-corners``, extracted), the offset
-after trim is at most 0.46 and 1.08 mV, and the supply rejection is at least 33.8 and
-41.0 dB.
+The whole macro was also run by ``make macro-table`` at commit d89eb25 (notes on the macro).
+At mid code its least gain to 250 MHz is 18.07, 18.48 and 17.58 dB at tt, ss_cold and
+ff_hot and 16.14 dB at ss, 105 C, 1.62 V, its clock pin to dout delay with 10 mV at the latch
+is at most 0.85 ns, and its supply rejection at least 49.1 dB.
+
+Over 20 mismatch samples at ss_cold and at ff_hot (``make mismatch-corners``, five blocks
+extracted, at e650bf9), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a least
+trim span of +/-11.9 and +/-26.4 mV, the offset after trim is at most 0.41 and 0.87 mV, and
+the supply rejection at 100 MHz is at least 31.5 and 41.4 dB. The specification judges the
+supply rejection under mismatch at tt only; at ss_cold its worst sample keeps 1.5 dB over
+the 30 dB limit.
 
 The least gain to 250 MHz is always the gain at 250 MHz itself, which bench preamp_ac reads
 on its own because its frequency grid has no point there.
@@ -379,18 +511,19 @@ on its own because its frequency grid has no point there.
 Curves
 ------
 
-The curves come from ``make datasheet-runs`` on a clean clone at commit 6fe23a6, and their
-output is kept in the record of the datasheet runs. ``make plots`` draws them with ``scripts/plots.py`` from the run folders and prints
-the figures quoted in the captions. Every curve is of the extracted core at the corners
-named in its title, with the trim code chosen as the benches choose it (mid code 16 for
+The curves come from ``make datasheet-runs`` on a clean clone at commit e650bf9, and their
+output is kept in the record of the datasheet runs. ``make plots`` draws them with
+``scripts/plots.py`` from the run folders and prints the figures quoted in the captions.
+Every curve is of the five extracted blocks under the top level's schematic, at the
+corners named in its title, with the trim code chosen as the benches choose it (mid code 16 for
 the gain, the code that zeroes the preamp's own offset for the supply rejection and the
 eye, 15 at tt).
 
 .. figure:: plots/gain_frequency.png
 
    Preamp gain from inp, inn to outp, outn at mid code, extracted, tt, ss_cold and ff_hot
-   (bench ds_gain). The gain at 1 MHz is 21.8, 22.6 and 21.5 dB, the 3 dB bandwidth is 224,
-   206 and 218 MHz, and the gain at 250 MHz is 18.3, 18.7 and 17.8 dB at tt, ss_cold and
+   (bench ds_gain). The gain at 1 MHz is 21.8, 22.5 and 21.5 dB, the 3 dB bandwidth is 222,
+   208 and 215 MHz, and the gain at 250 MHz is 18.2, 18.6 and 17.7 dB at tt, ss_cold and
    ff_hot.
 
 .. figure:: plots/threshold_code.png
@@ -405,8 +538,8 @@ eye, 15 at tt).
 
    Input-referred offset of preamp and latch before trim (the mean of codes 15 and 16) and
    at the best code, over 20 mismatch samples, extracted, tt (bench trim). The bench prints
-   magnitudes. Before trim the offset runs from 0.14 to 4.05 mV, and after trim it is at
-   most 0.73 mV (sample 13).
+   magnitudes. Before trim the offset runs from 0.19 to 5.29 mV, and after trim it is at
+   most 0.76 mV (sample 8).
 
 .. figure:: plots/tcq_overdrive.png
 
@@ -420,17 +553,35 @@ eye, 15 at tt).
 .. figure:: plots/psrr_frequency.png
 
    Input-referred supply rejection, the gain from the input over the gain from vdd to the
-   preamp output, extracted, tt (bench ds_psrr). It is 47.6 dB at 100 MHz and at least
-   45.7 dB from 1 MHz to 1 GHz.
+   preamp output, extracted, tt (bench ds_psrr). It is 49.5 dB at 100 MHz and at least
+   46.6 dB from 1 MHz to 1 GHz.
 
 .. figure:: plots/eye.png
 
    Preamp output (the latch input) under PRBS7 at 10 mV and 500 Mb/s, with 20 mV of
    100 MHz ripple on vdd as in the PRBS bench, extracted, tt (bench ds_eye). At the
-   clock edge, 1.5 ns into the bit, the eye is open by 154 mV (the least one less the
+   clock edge, 1.5 ns into the bit, the eye is open by 155 mV (the least one less the
    greatest zero over 127 bits).
 
-The drawn core, as ``make plots`` renders it from the GDS that the layout scripts write:
+The drawn blocks, as ``make plots`` renders them from the GDS that the layout scripts
+write (the macro's picture is under Macro):
+
+.. figure:: plots/layout_rxterm.png
+
+   Termination and input mux, 488 um2. The two 50 ohm legs stand one above the other,
+   mirrored about the horizontal axis with the centre tap between them, and the gates of
+   the lower half are mirrored copies of those of the upper half.
+
+.. figure:: plots/layout_bias.png
+
+   Bias block, 2276 um2. The reference and every NMOS unit that mirrors it stand in one row
+   with a dummy at each end, and the two poly resistors stand as series segments in a
+   column at the left edge.
+
+.. figure:: plots/layout_trimdac.png
+
+   Trim DAC, 2850 um2: 6 by 11 sites with a ring of dummies, each bit's units placed about
+   the array's centre, and gp and gn run side by side in every row between vss shields.
 
 .. figure:: plots/layout_preamp.png
 
@@ -491,8 +642,8 @@ a fall of test_en mid-search, and the logic meets its timing at 125 MHz after ro
 the performance table).
 
 Note that vcm is the termination's centre tap, so it sags while the coupling capacitors
-charge. We have not simulated a search during the wake-up, which is why the sequence
-waits for it.
+charge. No search during the wake-up was simulated, which is why the sequence waits
+for it.
 
 Wake-up time
 ------------
@@ -518,12 +669,12 @@ at 95 %, at tt with code 15 (the trim run's best code at tt).
      - 10 us
      - 31 us
      - 0.069 V
-     - 1.67 ms
+     - 1.68 ms
    * - 100 nF
      - 100 us
      - 301 us
      - 0.067 V
-     - 16.9 ms
+     - 16.8 ms
 
 In both runs the first two checks decided right, the third wrong, and every later one
 right, so the first correct time is known to one check interval. The slicer decides
@@ -538,21 +689,21 @@ Noise
 
 The input-referred noise is an estimate from the preamp's ``.noise`` analysis over 1 MHz
 to 1 GHz, because ngspice has no periodic noise analysis and cannot see the latch's
-sampled noise. The model bench gives 157 uV rms at tt, 101 uV at ss_cold and 187 uV at
-ff_hot (extracted core, CI at d0807a5), against a budget of 0.3 mV rms and the 10 mV input.
-With this noise the model decides PRBS7 at 5 mV without error over 2540 bits at every
+sampled noise. The model bench gives 147 uV rms at tt, 99 uV at ss_cold and 173 uV at
+ff_hot (preamp's .noise on the five extracted blocks, CI at e650bf9), against a budget of
+0.3 mV rms and the 10 mV input. With this noise the model decides PRBS7 at 5 mV without error over 2540 bits at every
 corner.
 
 Special cases
 -------------
 
-``make special-cases`` runs one short deck for each case below, at tt on the extracted
-core, with 20 clock cycles of 10 mV alternating data where the case has data, and keeps
+``make special-cases`` runs one short deck for each case below, at tt on the five
+extracted blocks, with 20 clock cycles of 10 mV alternating data where the case has data, and keeps
 the output in the record of the special cases. dout is read 1.5 ns after each rising
 clock edge. The supply current is the slicer's alone, because the bench's own logic cells
 run from a separate source. The transients hold no noise, so with no input data the
 decisions follow the residual offset. In the product the estimated input-referred noise
-(about 0.16 mV rms at tt) is of the order of the offset left after trim, so dout will mostly
+(about 0.15 mV rms at tt) is of the order of the offset left after trim, so dout will mostly
 hold the residual's sign and toggle now and then. The level that dout holds with a stopped
 clock is set by the state at power-up and is not defined.
 
@@ -565,19 +716,19 @@ clock is set by the state at power-up and is not defined.
    * - Normal, for reference
      - dout toggles 19 times in 20 decisions, every one right. The slicer draws 849 uA.
    * - ibias open
-     - ibias sits at 0 V, so the bias block's mirrors are off. The slicer draws 138 uA, vcm
-       rises to 1.43 V, the preamp outputs split by 256 mV (1.05 and 0.80 V) and dout stays
+     - ibias sits at 0 V, so the bias block's mirrors are off. The slicer draws 126 uA, vcm
+       rises to 1.39 V, the preamp outputs split by 605 mV (0.96 and 0.35 V) and dout stays
        high for all 20 decisions.
    * - Clock held low
      - The latch stays in precharge and the SR latch holds dout (high in this run, as the
-       operating point left it). No toggles, 661 uA.
+       operating point left it). No toggles, 662 uA.
    * - Clock held high
      - The latch holds its last evaluation and dout does not follow the data (low in this
        run). No toggles, 661 uA.
    * - No input data
      - Source at 0 V, inputs at vcm, code 15. All 20 decisions are low, the sign of the
        residual offset (4.4 mV at the preamp output, about 0.3 mV at the input). No toggles,
-       822 uA.
+       820 uA.
    * - test_en falls mid-search
      - trim is strapped to 21 and test_en falls at 302 ns, when the search holds dac_code at
        8. dac_code returns to 21 after 10.4 ns (the second clock edge), and done and
@@ -586,8 +737,10 @@ clock is set by the state at power-up and is not defined.
 What was run
 ------------
 
-Every figure in the performance table comes from CI at d0807a5, and the curves, the wake-up
-times and the special cases from the datasheet's own make targets named above, run on a
-clean clone at 6fe23a6. The curves, the wake-up and the special cases were run at tt only,
-apart from the gain and the delay against overdrive, which were run at the three corners.
-No figure here comes from silicon.
+Every figure in the performance table comes from CI at e650bf9. The macro's own figures
+come from ``make macro-table`` and ``make wiring`` at d89eb25, whose layout is the one that
+CI signed off. The curves, the wake-up times and the special cases come from the
+datasheet's own make targets named above, run on the same clean clone at e650bf9 after CI,
+with every block drawn. The curves, the wake-up
+and the special cases were run at tt only, apart from the gain and the delay against
+overdrive, which were run at the three corners. No figure here comes from silicon.

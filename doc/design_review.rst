@@ -118,9 +118,9 @@ Second review
      - The sinks are 160 um2 each, and their share is in the offset table. 3 sigma of the
        untrimmed offset fits the span at tt, ss_cold and ff_hot.
      - ``make offset-table`` (about 1.9 mV per mV at each sink now), trim over 20 samples,
-       and ``make mismatch-corners``: 3 sigma of the untrimmed offset is 5.7 mV at ss_cold
-       and 6.3 mV at ff_hot against a least span of +/-11.7 and +/-25.4 mV (preamp and
-       latch extracted).
+       and ``make mismatch-corners``: 3 sigma of the untrimmed offset is 6.2 mV at ss_cold
+       and 7.1 mV at ff_hot against a least span of +/-11.9 and +/-26.4 mV (all five
+       blocks extracted, at e650bf9).
    * - C2
      - A second rise of test_en after a finished search keeps done high and the old code.
      - serious

@@ -12,7 +12,7 @@ Preamplifier
 **Boost loop near one.** The first sizing gave gm2L/gm4 of 0.98 at tt and 1.04 at ss_cold,
 with 27 dB of gain that was mostly positive feedback. The follower carried only 30 uA,
 because the output bleeds and the DAC's common current took nearly all of the input pair's
-181 uA. We cut the bleeds to 12.5/1, which gave the followers 48 uA and a ratio of 0.73.
+181 uA. The bleeds were cut to 12.5/1, which gave the followers 48 uA and a ratio of 0.73.
 The bleeds grew again when the DAC unit shrank (below), which keeps the follower current.
 
 **Trim span twice the budget.** With 2.5 uA units the span was +/-34 mV at the input and the
@@ -111,7 +111,7 @@ fallback gave a wrong one. The benches were rerun once the latch existed.
 
 **Slow sweeps.** The trim bench's DC sweeps took 4 to 6 s each under the sign-off
 command's ngspice settings, about 17 times as many iterations as without its HSPICE
-compatibility mode, with the same operating point. We now sweep the full span only once
+compatibility mode, with the same operating point. The bench now sweeps the full span only once
 and sweep every later code over five points around its predicted threshold.
 
 **Termination mismatch pulling vcm.** In the first sign-off run with the DAC at the gate

@@ -200,9 +200,9 @@ so those samples give no delay. The input pair of 6/0.15 a side therefore has
 an offset of roughly 9 mV sigma at the latch input. In the slicer the preamp's
 gain of about 8 puts some 80 mV at the latch for 10 mV at the pads, and the trim
 takes out the latch's share of the offset. The trim bench measures that share
-in every sample (latch_share_mv, -0.75 to 0.95 mV at ss_cold and -0.95 to
-1.27 mV at ff_hot at the slicer input over 20 samples, preamp and latch
-extracted, in the record of ``make mismatch-corners``). A delay under mismatch
+in every sample (latch_share_mv, -0.93 to 1.30 mV at ss_cold and -1.26 to
+1.63 mV at ff_hot at the slicer input over 20 samples, all five blocks
+extracted, in the record of ``make mismatch-corners`` at e650bf9). A delay under mismatch
 with an overdrive of 10 mV beyond each sample's own offset is not run.
 
 Power

@@ -1,8 +1,8 @@
 Macro
 =====
 
-Pudvane is delivered as one hard macro of 165.1 by 245.8 um (40335 um2 as the sign-off
-run measures the drawn shapes). All five blocks are drawn from the kit's device
+Pudvane is delivered as one hard macro of 165.1 by 245.8 um (40583 um2, the area that the
+sign-off run prints, CI at e650bf9). All five blocks are drawn from the kit's device
 generators, one Magic Tcl script each, and ``layout/pudvane_slicer.tcl`` places their
 cells and wires them by hand. ``make layout`` draws the blocks, then the macro, and writes
 the GDS, the .mag views and the macro's LEF under ``build/layout``. None of these is
@@ -128,8 +128,9 @@ Views
 Sign-off
 --------
 
-Each block has a configuration of kind analog in ``signoff/`` with a row of its own on that
-block alone, besides DRC (Magic and KLayout), LVS and extraction. The preamp and latch
+Each block has a configuration of kind analog in ``signoff/`` with a row of its own, run in a
+bench of the whole slicer with that block extracted and the other four from their
+schematics, besides DRC (Magic and KLayout), LVS and extraction. The preamp and latch
 keep theirs. The termination's row holds its differential resistance at 1 MHz within 80 to
 127 ohm, the window of the kit's sheet and temperature spread. The bias block's row holds
 the preamp tail 40 mV or more above its Vdsat at the vcm that the replica makes, because
@@ -236,3 +237,16 @@ apart (the kick record's levels), which moves each half's follower and boost cur
 compresses the stage. A part is only run at an end code when its own offset needs it, and
 then its outputs are balanced again. The gain at an end code with its outputs balanced,
 which would separate the gate nodes' load from the compression, has not been run.
+
+Open points
+-----------
+
+- The gate nodes carry about 60 fF of the DAC's own buses against the 10 fF budget (see
+  Top-level wiring).
+- The gain at codes 0 and 31 with the outputs balanced has not been run (see above).
+- Over 20 mismatch samples at ss_cold the supply rejection at 100 MHz is at least 31.5 dB
+  with the five blocks extracted, 1.5 dB over the specification's 30 dB, where the record
+  made with the termination, bias and DAC as schematics read 33.8 dB (record of ``make
+  mismatch-corners`` at e650bf9). The specification judges that row at tt, where the least
+  is 40.3 dB, and the whole macro was not run under mismatch.
+- The latch is drawn with primitives of its own rather than the shared drawing file.

@@ -27,7 +27,7 @@ Gain
 The DC gain is gm1/(gm4 - gm2L + gds), where gds collects the follower's own gds and the
 input pair's, which at ss, 105 C, 1.62 V are 27 uS and 90 uS against gm4 of 380 uS. The
 first cut lost 2.3 to 2.5 dB between 1 MHz and 250 MHz to the output pole, and its DC gain
-was only 17.4 dB at that crossing. We raised the DC gain in three steps:
+was only 17.4 dB at that crossing. The DC gain was raised in three steps:
 
 - the tail went from 357 uA to 476 uA, with the input pair widened to 180 um so that gm1/Id
   stays near 13, and the bleeds took the extra current;
@@ -35,8 +35,8 @@ was only 17.4 dB at that crossing. We raised the DC gain in three steps:
   stopped it from moving the follower currents;
 - the boost tail M12 moved from vbn to vbg. vbg comes from the PMOS side like the tail, so
   when the tail runs 4 % low at ss_cold the boost current falls with the follower current,
-  and gm2L/gm4 spreads over 0.66 to 0.77 instead of 0.62 to 0.79. That let us set the boost
-  tail for a higher ratio at the hot corners.
+  and gm2L/gm4 spreads over 0.66 to 0.77 instead of 0.62 to 0.79. That left room to set the
+  boost tail for a higher ratio at the hot corners.
 
 The tail M9 is L=1, with the vbp diode also L=1 and in the same 10 um fingers. At L=0.5 the
 tail lost 11 % of its mirror ratio to channel-length modulation (it sees 0.26 V where the
@@ -154,10 +154,10 @@ The shares add up to 2.23 mV rms, and the preamp threshold at mid code spreads b
 over the same samples. Each sink reaches the input with a gain of about 1.9, because its
 weak-inversion gm is large against gm5 - gm7, which is why the sinks are 160 um2. The input
 pair and the small followers are the largest shares. The latch adds its own share, which the
-trim bench measures in every sample, and the untrimmed offset of the whole chain, with the
-preamp and the latch extracted, has 3 sigma of 5.7 mV at ss_cold and 6.3 mV at ff_hot against
-a least span of +/-11.7 mV and +/-25.4 mV over the same 20 samples (record of ``make
-mismatch-corners``). The DAC units are left out of the table.
+trim bench measures in every sample, and the untrimmed offset of the whole chain, with all
+five blocks extracted, has 3 sigma of 6.2 mV at ss_cold and 7.1 mV at ff_hot against a least
+span of +/-11.9 mV and +/-26.4 mV over the same 20 samples (record of ``make
+mismatch-corners`` at e650bf9). The DAC units are left out of the table.
 
 Stability
 ---------
@@ -182,7 +182,7 @@ Layout
 The core is drawn by ``layout/pudvane_preamp.tcl``. It places the kit's device generators,
 each as its own subcell, and wires them with plain boxes. Every W, L and finger count sits
 in the table at the top of the script, and the placement follows from them, so a new size
-is only a change of numbers there. We build it from the project root with::
+is only a change of numbers there. It is built from the project root with::
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pudvane_preamp.tcl
 

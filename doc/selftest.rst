@@ -11,8 +11,8 @@ Operation
 ---------
 
 A higher code moves v(outp) - v(outn) up. With the inputs shorted, ``dout = 0`` means
-that the chain still reads negative, so the code must go higher. For every bit we set
-the bit, wait four clocks for the preamp to settle and then count the zeros among the
+that the chain still reads negative, so the code must go higher. For every bit the logic sets
+the bit, waits four clocks for the preamp to settle and then counts the zeros among the
 next 16 decisions. The bit is kept when 9 or more of them are 0. A tie (8 of 16)
 clears the bit. The search starts at code 16 (MSB set, the rest clear).
 

@@ -17,59 +17,102 @@ trim code.
        BIAS ◄ ibias (20 uA): vcm, tail, boost-tail, gate-network and DAC currents
 ```
 
-The preamp and the latch are drawn in Magic Tcl from the kit's device generators, and every
-row of the slicer runs on their extracted netlists. The termination, bias and trim DAC stay
-schematics. The self-test logic runs beside them in ngspice through d_cosim, around a
-real-number model of the slicer in Icarus, and through the kit's stock OpenROAD flow. The
-datasheet for an integrator is `doc/datasheet.rst`.
+Pudvane is one hard macro of 165.1 by 245.8 um. Each of its five blocks is drawn in Magic
+Tcl from the kit's device generators, and `layout/pudvane_slicer.tcl` places them and wires
+them by hand, with the pads on the left edge, the trim code and test_en on the top and the
+clock and decisions on the right. Every row of the specification runs on the five blocks'
+extracted netlists, and the PRBS row also on the whole macro extracted flat. The self-test
+logic runs beside them in ngspice through d_cosim, around a real-number model of the slicer
+in Icarus, and through the kit's stock OpenROAD flow. The Pudvane datasheet in `doc`
+is written for an integrator, and the notes on the macro there give its floorplan, pins and
+placement.
+
+## The macro
+
+![The macro with its pins](doc/plots/layout_slicer.png)
+
+The macro is 165.1 by 245.8 um, drawn on metal1 to metal4. It is placed with its left edge
+toward the pads. Tie its two metal4 supply spines, vss along the left edge and vdd along the
+right, to the chip's grid on metal5, and route nothing across it below metal5, which its LEF
+marks as obstructed.
+
+| Pin | Edge | Layer | Centre (x, y), um from the lower left corner |
+|---|---|---|---|
+| padp, padn | left | metal3 | (0.3, 84.3), (0.3, 72.5) |
+| ibias | left | metal3 | (0.3, 5.8) |
+| dac_code4 to dac_code0 | top | metal3 | (70.2, 245.5) to (94.2, 245.5), 6 um apart |
+| test_en | top | metal3 | (100.2, 245.5) |
+| clk | right | metal3 | (164.8, 89.0) |
+| doutb, dout | right | metal3 | (164.8, 110.9), (164.8, 113.9) |
+| vss, vdd | left, right | metal4 | spines at x 0.6 to 1.8 and 163.3 to 164.5, full height |
+
+| View | Where |
+|---|---|
+| schematic SPICE | `circuits/pudvane_slicer.spice` and one file a block |
+| GDS, .mag and LEF | `build/layout`, written by `make layout` |
+| extracted SPICE (capacitance) | `signoff extract signoff/slicer.toml pudvane_slicer` writes `build/extracted/pudvane_slicer.spice` |
+| real-number model | `rtl/pudvane_slicer_model.sv` |
+| self-test logic | `rtl/pudvane_selftest.sv`, placed and routed apart by `flow/run.sh` |
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone at commit d0807a5, which calls
-`make tests` and so runs `signoff run` on `signoff/latch.toml`, `signoff/preamp.toml` and
-`signoff/pudvane.toml` at the specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C) and ff_hot (1.98 V, 105 C), with 20 mismatch samples at tt (8 for the self-test).
-All three runs end in SIGNOFF PASS, with zero DRC errors in Magic and KLayout and an LVS
-match for both drawn blocks, and every planted fault is caught: the broken input-pair finger
-by LVS, the boost pair wired as diodes by the preamp's gain (10.6 dB), the short vcm replica
-resistor by the load ratio, the DAC weight by the DAC step row (1.10 LSB), and the majority
-off by one by the logic testbench (1 failure).
+The figures below were made by `.ci/run` on a clean clone at commit e650bf9, which calls
+`make tests` and so runs `signoff run` on every configuration in `signoff/` at the
+specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105
+C), with 20 mismatch samples at tt (8 for the self-test). All seven runs end in SIGNOFF PASS
+(the tests took 23 min 52 s on 8 cores), with zero DRC errors in Magic and KLayout and an
+LVS match for the five blocks and the macro, and the macro's LEF passes. Every planted fault
+is caught: the broken input-pair finger by LVS, the boost pair wired as diodes by the
+preamp's gain (10.6 dB at ff_hot), the short vcm replica resistor by the load ratio (up to
+1139) and by the bias block's tail margin (-73.0 mV at ff_hot), the DAC weight by the DAC
+step rows (1.10 LSB at ss_cold), the half-length termination leg by the legs' balance (33.2
+% at every corner) and by the termination's resistance window (69.9 ohm at ff_hot, outside
+at tt too), and the majority off by one by the logic testbench (1 failure).
 
-The Source column says what was simulated. "Extracted" is the drawn preamp and latch from
-their extracted netlists (with capacitance), beside the termination, bias and trim DAC,
-which stay schematics, and the kit's logic cells. The sign-off command's report calls such a
-figure "met on the schematic", because some cells of the deck are schematics. "Model" is the
-real-number model with its parameters from the same corner's transistor runs, and "logic" is
-the self-test logic in Icarus or through the OpenROAD flow.
+The Source column says what was simulated. "Extracted" is the five drawn blocks from their
+extracted netlists (with capacitance) under the top level's schematic, beside the kit's
+logic cells. The sign-off command's report calls such a figure "met on the schematic",
+because the logic cells of the deck are schematics. "Macro" is the whole macro extracted
+flat, its top-level wiring included. "Model" is the real-number model with its parameters
+from the same corner's transistor runs, and "logic" is the self-test logic in Icarus or
+through the OpenROAD flow. A figure from a block's own configuration ("extracted DAC", for
+example) has that block extracted and the other four from their schematics, in the same
+bench as the slicer's row. Rows of the project's own are marked (own).
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Preamp gain, least from 1 MHz to 250 MHz, preamp alone | at least 16 dB | 17.90 dB | ff_hot | extracted preamp | preamp_ac (preamp run) |
-| Preamp gain, least from 1 MHz to 250 MHz, in the slicer | at least 16 dB | 17.78 dB | ff_hot | extracted | preamp_ac |
-| Preamp gain at ff, 105 C, 1.62 V | at least 16 dB | 17.29 dB | crossing | extracted | preamp_ac |
-| Preamp gain at ss, 105 C, 1.62 V | at least 16 dB | 16.32 dB | crossing | extracted | preamp_ac |
-| Preamp peaking | at most 3 dB | 0.19 dB | ff_hot | extracted | preamp_ac |
+| Preamp gain, least from 1 MHz to 250 MHz, preamp alone | at least 16 dB | 17.91 dB | ff_hot | extracted preamp | preamp_ac (preamp run) |
+| Preamp gain, least from 1 MHz to 250 MHz, in the slicer | at least 16 dB | 17.74 dB | ff_hot | extracted | preamp_ac |
+| Preamp gain at ff, 105 C, 1.62 V (own) | at least 16 dB | 17.26 dB | crossing | extracted | preamp_ac |
+| Preamp gain at ss, 105 C, 1.62 V (own) | at least 16 dB | 16.28 dB | crossing | extracted | preamp_ac |
+| Preamp peaking | at most 3 dB | 0.16 dB | ff_hot | extracted | preamp_ac |
 | Preamp hysteresis, +/-25 mV sweep | at most 0.5 mV | 0.013 mV | ss_cold | extracted | preamp_sweep |
 | Ring-down after a code step | at most 0.5 | 0 | every corner and sample | extracted | preamp_kick |
-| Load loop ratio | at most 0.85 | 0.767 | ss_cold | extracted | preamp_ratio |
-| Load loop ratio, mismatch | at most 0.85 | 0.771 | tt, sample 17 | extracted | preamp_ratio |
+| Load loop ratio | at most 0.85 | 0.763 | ss_cold | extracted | preamp_ratio |
+| Load loop ratio, mismatch | at most 0.85 | 0.733 | tt, sample 13 | extracted | preamp_ratio |
 | Gate-node ratio gm7/gm5 | at most 0.85 | 0.655 | ss_cold | extracted | preamp_ratio |
-| Gate-node ratio, mismatch | at most 0.85 | 0.663 | tt, sample 1 | extracted | preamp_ratio |
-| Boost-loop gain, worst of 32 codes | at most 0.85 | 0.596 | ss_cold | extracted | loop_gain |
-| Boost-loop gain, worst of 32 codes, mismatch | at most 0.85 | 0.594 | tt, sample 17 | extracted | loop_gain |
-| Codes that leave the preamp bistable, mismatch | 0 | 0 | every sample | extracted | trim |
-| Trim DAC step error against the mean step | at most 0.5 LSB | 0.036 LSB | ss_cold | extracted | dac_steps |
+| Gate-node ratio, mismatch | at most 0.85 | 0.660 | tt, sample 12 | extracted | preamp_ratio |
+| Boost-loop gain, worst of 32 codes (own) | at most 0.85 | 0.590 | ss_cold | extracted | loop_gain |
+| Boost-loop gain, worst of 32 codes, mismatch (own) | at most 0.85 | 0.560 | tt, sample 7 | extracted | loop_gain |
+| Codes that leave the preamp bistable, mismatch (own) | 0 | 0 | every sample | extracted | trim |
+| Trim DAC step error against the mean step, DAC alone (own) | at most 0.5 LSB | 0.036 LSB | ss_cold | extracted DAC | dac_steps (trimdac run) |
+| Trim DAC step error, in the slicer (own) | at most 0.5 LSB | 0.036 LSB | ss_cold | extracted | dac_steps |
+| Trim DAC step error, mismatch (own) | at most 0.5 LSB | 0.281 LSB | tt, sample 20 | extracted | dac_steps |
+| Termination differential resistance at 1 MHz (own) | 80 to 127 ohm | 93.1 to 109.6 ohm | ff_hot, ss_cold | extracted termination | rxterm_z (rxterm run) |
+| Termination legs' balance (own) | at most 3 % | 1.4e-5 % | ss_cold | extracted | rxterm_z |
+| Preamp tail over its Vdsat at the replica's vcm (own) | at least 40 mV | 87.5 mV | ff_hot | extracted bias | bias_tail (bias run) |
 | PRBS7 errors, 10 mV at the pads | 0 | 0 | tt, ss_cold, ff_hot | extracted | prbs |
+| PRBS7 errors, 10 mV at the pads, whole macro | 0 | 0 | tt, ss_cold, ff_hot | macro | prbs (slicer run) |
 | Clock to SR output, 10 mV overdrive, latch alone | at most 1 ns | 0.888 ns | ss_cold | extracted latch | latch_tcq (latch run) |
 | Clock to SR output, 10 mV overdrive, in the slicer | at most 1 ns | 0.882 ns | ss_cold | extracted | latch_tcq |
-| Offset after trim, mismatch | at most 2 mV | 0.73 mV | tt, sample 13 | extracted | trim |
-| Offset before trim, mismatch (reported) | none | 0.14 to 4.05 mV | tt, 20 samples | extracted | trim |
-| Supply rejection at 100 MHz | at least 30 dB | 46.9 dB | ff_hot | extracted | psrr |
-| Supply rejection, mismatch | at least 30 dB | 39.6 dB | tt, sample 2 | extracted | psrr |
-| Self-test code against the best code | within 1 LSB | 0 LSB | every sample | extracted | selftest |
+| Offset after trim, mismatch | at most 2 mV | 0.76 mV | tt, sample 8 | extracted | trim |
+| Offset before trim, mismatch (reported) | none | 0.19 to 5.29 mV | tt, 20 samples | extracted | trim |
+| Supply rejection at 100 MHz | at least 30 dB | 48.9 dB | ff_hot | extracted | psrr |
+| Supply rejection, mismatch | at least 30 dB | 40.3 dB | tt, sample 1 | extracted | psrr |
+| Self-test code against the best code | within 1 LSB | 1 LSB | tt, sample 3 | extracted | selftest |
 | Power at 500 Mb/s | at most 3 mW | 1.49 mW | tt | extracted | prbs |
-| Start-up with the pads open | at most 500 ns | 87.5 ns | ss_cold | extracted | startup |
-| Model gain at 100 MHz against the preamp's | within 1 dB | 0.019 dB | ss_cold | model, extracted | model |
+| Start-up with the pads open | at most 500 ns | 88.5 ns | ss_cold | extracted | startup |
+| Model gain at 100 MHz against the preamp's | within 1 dB | 0.013 dB | ss_cold | model, extracted | model |
 | Model errors at 5 mV with its noise (stretch) | 0 | 0 | tt, ss_cold, ff_hot | model | model |
 | Model errors at 750 Mb/s (stretch) | 0 | 0 | tt | model | model |
 | Failed checks of the logic testbench | 0 | 0 | | logic, model | logic_tb |
@@ -78,28 +121,59 @@ the self-test logic in Icarus or through the OpenROAD flow.
 | Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.114 ns | fast | logic, routed | logic_flow |
 | Violations after detailed routing | 0 | 0 | | logic, routed | logic_flow |
 
+The whole macro, extracted flat, was also run by `make macro-table` at the three corners and
+at ss, 105 C, 1.62 V (ss_hot), at commit d89eb25, whose layout is the one above. Its record
+holds the figures below. The gain and ring-down run with the inputs at vcm at the code
+named, and the delay is from the clk pin to dout with 10 mV across the latch's inputs.
+
+| Figure, whole macro | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| Least gain to 250 MHz, code 16 | 18.07 dB | 18.48 dB | 17.58 dB | 16.14 dB |
+| Least gain to 250 MHz, codes 0 and 31 | 14.68, 14.64 dB | 14.69, 14.57 dB | 14.57, 14.53 dB | 13.10, 12.98 dB |
+| Peaking, codes 0, 16, 31 | 0.11, 0.15, 0.11 dB | 0.06, 0.08, 0.06 dB | 0.12, 0.16, 0.12 dB | 0.09, 0.11, 0.10 dB |
+| Ring-down after a step from codes 0 and 31 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Clock pin to dout, 10 mV at the latch | 0.56 ns | 0.85 ns | 0.43 ns | 0.80 ns |
+| Supply rejection at 100 MHz | 49.7 dB | 53.1 dB | 49.1 dB | 50.1 dB |
+
+At mid code the macro keeps 16 dB everywhere, with 0.14 dB to spare at ss_hot, where the top
+level's 3.5 and 4.4 fF on the outputs cost another 0.14 dB. At codes 0 and 31 the gain falls
+4 to 7 dB below the mid-code gain. With the inputs at vcm on a part without offset, the end
+codes pull the outputs 120 to 220 mV apart and compress the stage, so this is not the gain
+of a trimmed part, whose outputs are balanced at its own code (notes on the macro). `make
+wiring` puts 3.8 fF of top-level wiring on inp and inn, 1.7 fF on gp and gn, 3.5 and 4.4 fF
+on outp and outn, and 8.7 fF on clk, inside the architecture's budget, but the DAC's own
+buses bring gp and gn to 61.7 and 61.9 fF against the 10 fF budget for buses and top level
+together.
+
 The model's input-referred noise, an estimate from `.noise` of the preamp over 1 MHz to
-1 GHz because ngspice has no periodic noise analysis, is 101 to 187 uV rms (ss_cold and
+1 GHz because ngspice has no periodic noise analysis, is 99 to 173 uV rms (ss_cold and
 ff_hot). The flow times the logic with the kit's nearest Liberty corners, ss at 100 C and
 1.60 V and ff at -40 C and 1.95 V, because the kit has none at 1.62 V, 1.98 V or 105 C.
 
-Over 20 samples at ss_cold and at ff_hot (`make mismatch-corners`, extracted), 3 sigma of the
-untrimmed offset is 5.7 and 6.3 mV against a least span of +/-11.7 and +/-25.4 mV, the offset
-after trim is at most 0.46 and 1.08 mV, and supply rejection is at least 33.8 and 41.0 dB.
+Over 20 samples at ss_cold and at ff_hot (`make mismatch-corners`, all five blocks
+extracted, on the clean clone at e650bf9 after the datasheet's runs, whose records and plots
+were the clone's only changes), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a
+least span of +/-11.9 and +/-26.4 mV, the offset after trim is at most 0.41 and 0.87 mV, and
+the supply rejection is at least 31.5 and 41.4 dB. At ss_cold that leaves 1.5 dB over the
+specification's 30 dB in the worst sample, where the record made before the termination,
+bias and DAC were drawn read 33.8 dB; the specification's mismatch row runs at tt, where the
+least is 40.3 dB.
+
 The preamp's gain on the schematic and the extracted layout at every corner and crossing is
 in the notes on the preamplifier (`make gain-table`), and the rows at the transistor and
-passive crossings in the record of `make crossings`. Open points that no row judges stand
-in the notes: the preamp's wiring is above the architecture's budget, the trim span at
-ss_cold is +/-13 mV where +/-16 mV was the aim, the latch's own offset exceeds 10 mV in 5 of
-20 samples, the termination's mismatch moves vcm, and the DAC's step error is judged
-without mismatch.
+passive crossings in the record of `make crossings`. Both were made before the termination,
+bias and DAC were drawn. Open points that no row judges stand in the notes: the preamp's
+wiring and the DAC's buses are above the architecture's budget, the trim span at ss_cold is
++/-11.9 to 13.6 mV over the samples where +/-16 mV was the aim, the supply rejection under
+mismatch at ss_cold keeps 1.5 dB of margin, the latch's own offset exceeds 10 mV in 5 of 20
+samples, and the termination's mismatch moves vcm.
 
 ## Running it
 
 The sign-off command `signoff` is a tool that this project needs, beside ngspice 45, Icarus
 Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with its stock flow under `FLOW_HOME`, jq and
-the SKY130 PDK under `PDK_ROOT`. It judges every row of the specification, and for the drawn
-preamp and latch also DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS
+the SKY130 PDK under `PDK_ROOT`. It judges every row of the specification, and for the five
+drawn blocks and the macro also DRC, LVS and extraction, and the macro's LEF. Only a run whose last line reads SIGNOFF PASS
 is signed off. While rows are open, a run ends in SIGNOFF OPEN, and every open row stands in
 `signoff/pending`.
 
@@ -113,12 +187,13 @@ in `signoff/`:
     make tests
 
 Both make a Python environment in `build/venv` from `requirements.txt` first, and draw the
-preamp and the latch into `build/layout` with Magic (`make layout`). The logic's testbench and
+five blocks and the macro into `build/layout` with Magic (`make layout`), which also writes
+the macro's GDS and LEF there. The logic's testbench and
 reset test also run alone with `make -C rtl tb`, and its flow with `flow/run.sh`. The longer
-runs (`make gain-table`, `make op-table`, `make wiring`, `make tcq-ss-cold`, `make
-latch-ramp`, `make offset-table`, `make crossings`, `make mismatch-corners`, `make
-block-tables`, and for the datasheet `make datasheet-runs`, `make wakeup` and `make
-special-cases`) keep their output, passing or not, in `doc/records`. `make plots` draws the
+runs (`make gain-table`, `make op-table`, `make wiring`, `make macro-table`, `make
+tcq-ss-cold`, `make latch-ramp`, `make offset-table`, `make crossings`, `make
+mismatch-corners`, `make block-tables`, and for the datasheet `make datasheet-runs`, `make
+wakeup` and `make special-cases`) keep their output, passing or not, in `doc/records`. `make plots` draws the
 datasheet's curves into `doc/plots` from the run folders of those targets.
 
 ## Layout of the project
@@ -127,9 +202,9 @@ datasheet's curves into `doc/plots` from the run folders of those targets.
 |---|---|
 | circuits | one leaf block a file, and `pudvane_slicer.spice`, the top level |
 | bench | plain ngspice decks of the benches |
-| pudvane | measurement code and the command benches, the model bench among them (Python, numpy) |
+| pudvane | measurement code and the command benches, the model bench and the macro's delay bench among them (Python, numpy) |
 | rtl | the self-test logic, its testbench and reset test, and the real-number model with its bench (SystemVerilog) |
-| layout | Magic Tcl scripts of the drawn preamp and latch |
+| layout | Magic Tcl scripts of the five blocks and the macro, and the drawing primitives that they share |
 | flow | the stock OpenROAD flow's configuration and constraints for the self-test logic, and its script |
 | scripts | the trim DAC's netlist generator, the layout picture, the datasheet's plots, the wiring sums and the recorded-run helpers |
 | signoff | the configurations, the locked limits and the pending list |
