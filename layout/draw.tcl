@@ -131,10 +131,10 @@ proc bound {rects} {
     list $x1 $y1 $x2 $y2
 }
 
-# a port label on metal, numbered by its place in the list ports
-proc label_port {net layer x y} {
+# a port label on metal, half as wide as given, numbered by its place in the list ports
+proc label_port {net layer x y {half 0.1}} {
     global ports
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
     label $net c $layer
     port make [expr {[lsearch $ports $net] + 1}]
 }

@@ -87,11 +87,8 @@ set failed [catch {
 
     # boundary pin: a labelled square of metal at x y
     proc boundary_pin {net layer x y} {
-        global ports
         rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        box [um [expr {$x - 0.3}]] [um [expr {$y - 0.3}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.3}]]
-        label $net c $layer
-        port make [expr {[lsearch $ports $net] + 1}]
+        label_port $net $layer $x $y 0.3
     }
 
     # Placement, with the macro's lower left corner at the origin. The latch stands right of the

@@ -20,22 +20,17 @@ def wiring(lines, nets):
 
     A coupling capacitor counts on both of its nets.
     """
-    totals = {net: 0.0 for net in nets}
-    count = 0
+    found = []
     for line in lines:
         words = line.split()
         if not words or not words[0][0] in "cC":
             continue
         if len(words) < 4:
             raise ValueError(f"capacitor card with too few fields: {line.strip()}")
-        count += 1
-        value = capacitance(words[3])
-        for net in {words[1], words[2]}:
-            if net in totals:
-                totals[net] += value
-    if not count:
+        found.append((words[1], words[2], capacitance(words[3])))
+    if not found:
         raise ValueError("the netlist holds no capacitor")
-    return totals
+    return net_totals(found, nets)
 
 
 def capacitors(text, cell):
