@@ -1,4 +1,4 @@
-* Pudvane latch half-phases at 1 GHz: decision, precharge and the kick left at the inputs
+* Pudvane latch half-phases at 1 GHz: decision, precharge and the outputs on repeated decisions
 .include circuits/pudvane_slicer.spice
 .include circuits/pudvane_rxterm.spice
 .include circuits/pudvane_bias.spice
@@ -23,9 +23,8 @@ Xfe vdd vss padp padn ibias vss vss vss vss vss vss vdd fedout fedoutb pudvane_s
 Vck ckin 0 pulse({vdd} 0 {period - 30p} 50p 50p {period/2 - 50p} {period})
 Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* Differential input of +/-overdrive in runs of three edges, changed while clk is low. The first
-* edge only sets the SR latch. In each run the second and third edges follow a decision of the
-* same sign with the source settled, so the input error there is the kick of the last decision.
+* Differential input of +/-overdrive in runs of three edges, changed while clk is low, so that
+* the output stage both changes and repeats its decision. The first edge only sets the SR latch.
 .param vcm={vdd-0.6}
 .param t1={1.5*period}
 .param t2={4.5*period}
@@ -50,7 +49,7 @@ Cwdoutb doutb vss 10f
 
 .control
 set num_threads=1
-save clk dout inp inn dm per xfe.outp xfe.outn xdut.setb xdut.resetb xdut.fp xdut.fn
+save clk dout doutb per xfe.outp xfe.outn xdut.setb xdut.resetb xdut.fp xdut.fn
 
 op
 let cm = (v(xfe.outp) + v(xfe.outn))/2
@@ -60,8 +59,7 @@ alterparam vcm = $&cm
 reset
 
 tran 2p $&stop
-let vin = v(inp) - v(inn)
-wrdata phases.txt v(clk) v(xdut.setb) v(xdut.resetb) v(xdut.fp) v(xdut.fn) vin v(dm) v(dout)
+wrdata phases.txt v(clk) v(xdut.setb) v(xdut.resetb) v(xdut.fp) v(xdut.fn) v(dout) v(doutb)
 quit
 .endc
 .end

@@ -1,4 +1,4 @@
-* Pudvane latch threshold and hysteresis, a slow input ramp up and down, clocked at 500 MHz
+* Pudvane latch threshold and hysteresis, a slow input ramp up and down, clocked at 500 MHz or 1 GHz
 .include circuits/pudvane_slicer.spice
 .include circuits/pudvane_rxterm.spice
 .include circuits/pudvane_bias.spice
@@ -15,8 +15,9 @@ Iref vdd ibias 20u
 * common mode at this corner, as in latch_tcq
 Xfe vdd vss padp padn ibias vss vss vss vss vss vss vdd fedout fedoutb pudvane_slicer
 
-* clock, 50 ps edges through a kit inverter: the pin rises at 1 ns and then every 2 ns
-Vck ckin 0 pulse({vdd} 0 0.95n 50p 50p 0.95n 2n)
+* clock, 50 ps edges through a kit inverter: the pin rises at half a period and then every period
+.param period=2n
+Vck ckin 0 pulse({vdd} 0 {period/2 - 50p} 50p 50p {period/2 - 50p} {period})
 Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * differential input from -6 mV to +6 mV over 80 ns and back over 80 ns, 0.3 mV per clock,

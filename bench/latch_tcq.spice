@@ -1,4 +1,4 @@
-* Pudvane latch clock-to-output delay, four decisions at +/-10 mV
+* Pudvane latch clock-to-output delay, four decisions at +/-10 mV, to both outputs
 .include circuits/pudvane_slicer.spice
 .include circuits/pudvane_rxterm.spice
 .include circuits/pudvane_bias.spice
@@ -46,7 +46,7 @@ Cwdoutb doutb vss 10f
 
 .control
 set num_threads=1
-save clk dout vdd xfe.outp xfe.outn vdl#branch
+save clk dout doutb vdd xfe.outp xfe.outn vdl#branch
 
 * input common mode from the preamp's operating point
 op
@@ -57,19 +57,28 @@ reset
 
 tran 2p 10.5n
 
-* delays from the clk pin at 3, 5, 7 and 9 ns
+* delays from the clk pin at 3, 5, 7 and 9 ns, to dout and to doutb
+* doutb counts too, because its edge takes a different path through the output stage.
 let half = v(vdd)[0]/2
 meas tran d1 trig v(clk) val=$&half td=2.5n rise=1 targ v(dout) val=$&half td=2.5n rise=1
 meas tran d2 trig v(clk) val=$&half td=4.5n rise=1 targ v(dout) val=$&half td=4.5n fall=1
 meas tran d3 trig v(clk) val=$&half td=6.5n rise=1 targ v(dout) val=$&half td=6.5n rise=1
 meas tran d4 trig v(clk) val=$&half td=8.5n rise=1 targ v(dout) val=$&half td=8.5n fall=1
+meas tran d5 trig v(clk) val=$&half td=2.5n rise=1 targ v(doutb) val=$&half td=2.5n fall=1
+meas tran d6 trig v(clk) val=$&half td=4.5n rise=1 targ v(doutb) val=$&half td=4.5n rise=1
+meas tran d7 trig v(clk) val=$&half td=6.5n rise=1 targ v(doutb) val=$&half td=6.5n fall=1
+meas tran d8 trig v(clk) val=$&half td=8.5n rise=1 targ v(doutb) val=$&half td=8.5n rise=1
 
 * batch mode keeps no vectors of .meas cards, so the measures run here
-let delays = vector(4)
+let delays = vector(8)
 let delays[0] = d1
 let delays[1] = d2
 let delays[2] = d3
 let delays[3] = d4
+let delays[4] = d5
+let delays[5] = d6
+let delays[6] = d7
+let delays[7] = d8
 let tcq_ns = 1e9*vecmax(delays)
 print tcq_ns
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from pudvane import waves
 
-NODES = ["clk", "setb", "resetb", "fp", "fn", "vin", "source", "dout"]
+NODES = ["clk", "setb", "resetb", "fp", "fn", "dout", "doutb"]
 
 # precharged means within this of vdd
 PRECHARGE_BAND = 50e-3
@@ -68,20 +68,24 @@ def precharge_times(time, clk, nodes, vdd, band=PRECHARGE_BAND):
     return np.array(delays), lacking
 
 
-def kick(error, last, source):
-    """Half the difference of the input error after a high and after a low decision.
+def glitch(time, clk, dout, doutb, vdd):
+    """Largest excursion of either output from its rail over a period whose decision repeats the last.
 
-    error is the latch input minus its source at each edge, last the decision held at that edge
-    and source the source's value there. Only edges whose source has the sign of the last decision
-    count, so the source had a whole period to settle. Positive means the input moved toward the
-    last decision.
+    A period runs from one measured rising edge to the next, and the decision is read at both.
     """
-    error, last, source = np.asarray(error, float), np.asarray(last, bool), np.asarray(source, float)
-    settled = (source > 0) == last
-    high, low = error[settled & last], error[settled & ~last]
-    if not len(high) or not len(low):
-        raise waves.WaveformError("the run needs settled edges after both decisions")
-    return (high.mean() - low.mean()) / 2
+    rises = waves.crossings(time, clk, vdd / 2, "rise")[1:]
+    held = waves.sample(time, dout, rises) > vdd / 2
+    worst, repeats = 0.0, 0
+    for start, end, before, after in zip(rises, rises[1:], held, held[1:]):
+        if before != after:
+            continue
+        repeats += 1
+        window = (time >= start) & (time <= end)
+        high, low = (dout, doutb) if before else (doutb, dout)
+        worst = max(worst, vdd - high[window].min(), low[window].max())
+    if not repeats:
+        raise waves.WaveformError("no period repeats the last decision")
+    return worst
 
 
 def main():
@@ -89,15 +93,12 @@ def main():
     run = waves.load(folder / "phases.txt", NODES)
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, clk = run["time"], run["clk"]
-    rises, decisions = decision_times(time, clk, [run["setb"], run["resetb"]], vdd / 2, vdd)
+    _, decisions = decision_times(time, clk, [run["setb"], run["resetb"]], vdd / 2, vdd)
     precharges, lacking = precharge_times(time, clk, [run[name] for name in ("setb", "resetb", "fp", "fn")], vdd)
-    error = waves.sample(time, run["vin"] - run["source"], rises)
-    last = waves.sample(time, run["dout"], rises) > vdd / 2
-    source = waves.sample(time, run["source"], rises)
     print(f"decide_ns = {1e9 * decisions.max():.6g}")
     print(f"precharge_ns = {1e9 * precharges.max():.6g}")
     print(f"precharge_lacking_mv = {1e3 * lacking:.6g}")
-    print(f"kick_mv = {1e3 * kick(error, last, source):.6g}")
+    print(f"glitch_mv = {1e3 * glitch(time, clk, run['dout'], run['doutb'], vdd):.6g}")
 
 
 if __name__ == "__main__":

@@ -4,10 +4,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from pudvane import waves
 
-# the decision is read this long after each rising clock edge, when dout has settled at every corner
-SETTLE = 1.5e-9
+# the decision is read this share of a period after each rising clock edge, before the next one
+SETTLE = 0.9
 
 
 def thresholds(edges, inputs, decisions, turn):
@@ -35,9 +37,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     # The first edge only sets the SR latch from its operating point.
     edges = waves.crossings(time, clk, vdd / 2, "rise")[1:]
-    edges = edges[edges + SETTLE < time[-1]]
+    settle = SETTLE * np.median(np.diff(edges))
+    edges = edges[edges + settle < time[-1]]
     inputs = waves.sample(time, run["vin"], edges)
-    decisions = waves.sample(time, run["dout"], edges + SETTLE) > vdd / 2
+    decisions = waves.sample(time, run["dout"], edges + settle) > vdd / 2
     up, down = thresholds(edges, inputs, decisions, 82e-9)
     print(f"threshold_up_mv = {1e3 * up:.6g}")
     print(f"threshold_down_mv = {1e3 * down:.6g}")
