@@ -88,7 +88,7 @@ wiring: layout
 	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/slicer.toml pudvane_rxterm pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
 	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/top_wiring.py build/extracted
 
-# the latch's delay, its half-phases at 1 GHz and 500 MHz, and its delay under mismatch
+# the latch's delay, its delay under mismatch, and its half-phases and kick at 1 GHz and 500 MHz
 tcq-ss-cold: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot --out build/records/tcq
@@ -98,6 +98,8 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/phases
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/phases_500m
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --schematic -j $(JOBS) --out build/records/phases_schematic
+	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/kick
+	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/kick_500m
 
 # the preamp's gain and ring-down by code, the latch's delay and the supply rejection, on the whole macro
 # extracted, at the corners and at ss, 105 C, 1.62 V (ss_hot in records/macro.toml)
@@ -107,11 +109,12 @@ macro-table: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_kick --corner tt,ss_cold,ff_hot,ss_hot --at code=0,31 --samples 0 -j $(JOBS) --out build/records/macro_kick
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml macro_tcq psrr --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out build/records/macro_tcq
 
-# the latch's threshold and hysteresis from a slow ramp, extracted and schematic
+# the latch's threshold and hysteresis from a slow ramp, extracted and schematic, and extracted at 1 GHz
 latch-ramp: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --out build/records/ramp
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --schematic --out build/records/ramp_schematic
+	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --at period=1n -j $(JOBS) --out build/records/ramp_1g
 
 # The table names the preamp's devices as the schematic does, so its trim run is of the schematic.
 offset-table: $(VENV)/ready layout

@@ -7,7 +7,8 @@
 .include circuits/pudvane_latch.spice
 
 .param period=1n
-.param overdrive=10m
+* 30 mV lies under the least overdrive of the 1 Gb/s eye at the latch inputs at every corner
+.param overdrive=30m
 
 Vperiod per 0 {period}
 
