@@ -8,6 +8,15 @@
 source layout/draw.tcl
 
 set ports {vdd vss padp padn ibias clk test_en dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dout doutb}
+# each port's LEF direction and use
+set pin_kinds {
+    vdd {inout power} vss {inout ground}
+    padp {input analog} padn {input analog} ibias {input analog}
+    clk {input clock} test_en {input signal}
+    dac_code0 {input signal} dac_code1 {input signal} dac_code2 {input signal}
+    dac_code3 {input signal} dac_code4 {input signal}
+    dout {output signal} doutb {output signal}
+}
 set leaves {pudvane_rxterm pudvane_bias pudvane_preamp pudvane_trimdac pudvane_latch}
 
 set failed [catch {
@@ -280,6 +289,13 @@ set failed [catch {
     }
     foreach net {vss vdd} x [list $vss_x $vdd_x] {
         boundary_pin $net metal4 $x [expr {$top - 0.3}]
+    }
+
+    # Magic finds a port by name only while a box exists, which the drawing always leaves.
+    foreach net $ports {
+        lassign [dict get $pin_kinds $net] class use
+        port $net class $class
+        port $net use $use
     }
 
     # the outline and the check
