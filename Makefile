@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the blocks first, then the macro that places them
 DRAWN := pudvane_rxterm pudvane_bias pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
@@ -19,7 +20,8 @@ main: $(VENV)/ready layout
 
 tests: unit signoff
 
-unit: $(VENV)/ready
+# the LEF test reads the macro's LEF, which make layout writes
+unit: $(VENV)/ready layout
 	python3 -m pytest -q tests
 
 # signoff/pudvane.toml, which holds the specification's rows, takes most of the time, so it
@@ -94,6 +96,12 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot --schematic --out build/records/tcq_schematic
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --at temp=105 --out build/records/tcq_ss_hot
 	-scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold --samples 20 --out build/records/tcq_mismatch
+
+# every pin of the macro with its use and direction, as OpenROAD reads the LEF
+.PHONY: lef-pins
+lef-pins: layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/lef_pins.txt openroad -no_init -no_splash -exit scripts/lef_pins.tcl
 
 # the preamp's gain and ring-down by code, the latch's delay and the supply rejection, on the whole macro
 # extracted, at the corners and at ss, 105 C, 1.62 V (ss_hot in records/macro.toml)
