@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := pudvane_rxterm pudvane_bias pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
 JOBS ?= 2
 
-.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners macro-table dac clean
+.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners macro-table prbs-rates dac clean
 
 # the slicer deciding PRBS7 at typical
 main: $(VENV)/ready layout
@@ -110,6 +110,12 @@ macro-table: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_ac --corner tt,ss_cold,ff_hot,ss_hot --at code=0,16,31 --samples 0 -j $(JOBS) --out build/records/macro_ac
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_kick --corner tt,ss_cold,ff_hot,ss_hot --at code=0,31 --samples 0 -j $(JOBS) --out build/records/macro_kick
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml macro_tcq psrr --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out build/records/macro_tcq
+
+# PRBS7 at 750 Mb/s and 1 Gb/s on the whole macro extracted, at the corners
+# At ss_cold the latch misses bits at 1 Gb/s, which is recorded as it comes.
+prbs-rates: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	-scripts/record.sh $(RECORDS)/prbs_rates.txt signoff sim records/macro.toml prbs_750m prbs_1g --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/prbs_rates
 
 # the latch's threshold and hysteresis from a slow ramp, extracted and schematic
 latch-ramp: $(VENV)/ready layout
