@@ -111,11 +111,12 @@ macro-table: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_kick --corner tt,ss_cold,ff_hot,ss_hot --at code=0,31 --samples 0 -j $(JOBS) --out build/records/macro_kick
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml macro_tcq psrr --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out build/records/macro_tcq
 
-# PRBS7 at 750 Mb/s and 1 Gb/s on the whole macro extracted, at the corners
-# At ss_cold the latch misses bits at 1 Gb/s, which is recorded as it comes.
+# PRBS7 at 750 Mb/s and 1 Gb/s on the whole macro extracted, at the corners, and the eye at
+# the latch's inputs at 500 Mb/s beside them. At ss_cold the latch misses bits at 1 Gb/s, which
+# fails that row, so the record is kept whatever it gives.
 prbs-rates: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
-	-scripts/record.sh $(RECORDS)/prbs_rates.txt signoff sim records/macro.toml prbs_750m prbs_1g --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/prbs_rates
+	-scripts/record.sh $(RECORDS)/prbs_rates.txt signoff sim records/macro.toml prbs_500m_eye prbs_750m prbs_1g --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/prbs_rates
 
 # the latch's threshold and hysteresis from a slow ramp, extracted and schematic
 latch-ramp: $(VENV)/ready layout
