@@ -48,52 +48,61 @@ centres, in um from the lower left corner (the LEF's origin).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 12 18 40
+   :widths: 16 10 10 18 16 30
 
    * - Pin
      - Edge
      - Layer
      - Centre (x, y)
+     - LEF direction and use
      - Notes
    * - padp, padn
      - left
      - metal3
      - (0.3, 84.3), (0.3, 72.5)
+     - INPUT, ANALOG
      - to the pads through the off-chip coupling capacitors
    * - ibias
      - left
      - metal3
      - (0.3, 5.8)
+     - INPUT, ANALOG
      - 20 uA reference, sunk
    * - dac_code4 to dac_code0
      - top
      - metal3
      - (70.2 to 94.2, 245.5), 6 um apart
+     - INPUT, SIGNAL
      - trim code from the self-test logic, dac_code4 on the left
    * - test_en
      - top
      - metal3
      - (100.2, 245.5)
+     - INPUT, SIGNAL
      - test mode
    * - clk
      - right
      - metal3
      - (164.8, 89.0)
+     - INPUT, CLOCK
      - sampling clock
    * - doutb, dout
      - right
      - metal3
      - (164.8, 110.9), (164.8, 113.9)
+     - OUTPUT, SIGNAL
      - decision
    * - vss
      - left spine
      - metal4
      - x 0.6 to 1.8, full height
+     - INOUT, GROUND
      - ground
    * - vdd
      - right spine
      - metal4
      - x 163.3 to 164.5, full height
+     - INOUT, POWER
      - 1.8 V
 
 The macro is placed with its left edge toward the pads, and the self-test logic that
@@ -102,6 +111,12 @@ right edge toward the clock-recovery logic. The integrator ties the two spines t
 chip's supply grid on metal5 anywhere along their length. The LEF marks every layer up to
 metal4 as an obstruction over the whole macro, except the pins, so nothing may be routed
 across it below metal5.
+
+The macro script gives each port its class and use before Magic writes the LEF, so every
+pin carries a DIRECTION and a USE. Note that OpenROAD reads a pin without them as a signal
+input, so its database cannot tell a missing statement from a stated one. ``make lef-pins``
+records each pin as OpenROAD reads the built LEF, and ``make unit`` holds them to the table
+above and checks, in the LEF's text, that every pin states both.
 
 Views
 -----
