@@ -253,6 +253,78 @@ compresses the stage. A part is only run at an end code when its own offset need
 then its outputs are balanced again. The gain at an end code with its outputs balanced,
 which would separate the gate nodes' load from the compression, has not been run.
 
+Faster rates
+------------
+
+The PRBS bench takes its bit rate (``--rate 500m``, ``750m`` or ``1g``), and at 500 Mb/s
+its deck is the one that the specification's row runs. With ``--eye`` and the latch's own
+clock node (``xlatch_ck`` in the flat macro) it also saves the latch's inputs, outp and
+outn, and prints their eye. For each phase after a bit's start at the source, the opening
+is the least of the difference times the bit's sign over the bits after the warm-up.
+The eye's centre is the middle of the phases over which that opening stays above zero, and
+the least overdrive is the least ``|v(outp) - v(outn)|`` at the latch clock's rising edges.
+
+At 750 Mb/s and 1 Gb/s the clock source rises 1.03 and 0.83 ns into each bit, so that the
+latch's clock, about 0.19 ns later at tt, rises at the eye's centre. The decision is read
+as the next clock rises, where a flip-flop on the same clock would take it, because at
+ss_cold the latch needs most of a bit. ``signoff/slicer.toml`` runs the 1 Gb/s bench on
+the whole macro as a row of the project's own (prbs_1g_errors, no error at any corner).
+
+.. list-table:: PRBS7 on the extracted macro, 10 mV (record of ``make prbs-rates``, commit f4fb0a8)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 Gb/s, errors in 127 bits
+     - 0
+     - 29
+     - 0
+   * - 1 Gb/s, power
+     - 1.80 mW
+     - 1.45 mW
+     - 2.13 mW
+   * - 1 Gb/s, least overdrive at the latch
+     - 47.6 mV
+     - 55.9 mV
+     - 33.1 mV
+   * - 1 Gb/s, eye width, latch clock after its centre
+     - 0.79, +0.005 ns
+     - 0.82, +0.134 ns
+     - 0.73, -0.060 ns
+   * - 750 Mb/s, errors in 127 bits
+     - 0
+     - 0
+     - 0
+   * - 750 Mb/s, power
+     - 1.64 mW
+     - 1.38 mW
+     - 1.93 mW
+   * - 750 Mb/s, least overdrive at the latch
+     - 59.7 mV
+     - 74.4 mV
+     - 46.8 mV
+   * - 750 Mb/s, eye width, latch clock after its centre
+     - 1.20, -0.014 ns
+     - 1.22, +0.130 ns
+     - 1.14, -0.089 ns
+   * - 500 Mb/s, least overdrive at the latch
+     - 81.0 mV
+     - 88.3 mV
+     - 71.6 mV
+   * - 500 Mb/s, eye width, latch clock after its centre
+     - 1.92, +0.083 ns
+     - 1.93, +0.229 ns
+     - 1.89, -0.003 ns
+
+The eye's centre moves by 0.07 ns at most over the corners at each rate, and the latch's clock
+moves with its buffer's delay, latest at ss_cold. At 500 Mb/s the 1.5 ns phase puts it
+0.08 ns after the centre at tt and 0.23 ns after it at ss_cold, well inside an eye 1.9 ns
+wide. The 1 Gb/s errors at ss_cold are the latch's own, since its inputs are at least
+56 mV apart at every edge there. The latch for 1 Gb/s is not drawn yet.
+
 Open points
 -----------
 
@@ -265,3 +337,5 @@ Open points
   mismatch-corners`` at e650bf9). The specification judges that row at tt, where the least
   is 40.3 dB, and the whole macro was not run under mismatch.
 - The latch is drawn with primitives of its own rather than the shared drawing file.
+- PRBS7 at 1 Gb/s gives 29 errors in 127 bits at ss_cold with the present latch (see Faster
+  rates). The row stands in ``signoff/pending``.
