@@ -6,12 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := doc/records
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the blocks first, then the macro that places them
 DRAWN := pudvane_rxterm pudvane_bias pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
 JOBS ?= 2
 
-.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners macro-table dac clean
+.PHONY: main tests unit signoff layout op-table gain-table wiring tcq-ss-cold latch-ramp offset-table crossings mismatch-corners macro-table prbs-rates dac clean
 
 # the slicer deciding PRBS7 at typical
 main: $(VENV)/ready layout
@@ -19,7 +20,8 @@ main: $(VENV)/ready layout
 
 tests: unit signoff
 
-unit: $(VENV)/ready
+# the LEF test reads the macro's LEF, which make layout writes
+unit: $(VENV)/ready layout
 	python3 -m pytest -q tests
 
 # signoff/pudvane.toml, which holds the specification's rows, takes most of the time, so it
@@ -101,6 +103,12 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/kick
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/kick_500m
 
+# every pin of the macro with its use and direction, as OpenROAD reads the LEF
+.PHONY: lef-pins
+lef-pins: layout
+	mkdir -p $(RECORDS)
+	scripts/record.sh $(RECORDS)/lef_pins.txt openroad -no_init -no_splash -exit scripts/lef_pins.tcl
+
 # the preamp's gain and ring-down by code, the latch's delay and the supply rejection, on the whole macro
 # extracted, at the corners and at ss, 105 C, 1.62 V (ss_hot in records/macro.toml)
 macro-table: $(VENV)/ready layout
@@ -108,6 +116,13 @@ macro-table: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_ac --corner tt,ss_cold,ff_hot,ss_hot --at code=0,16,31 --samples 0 -j $(JOBS) --out build/records/macro_ac
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml preamp_kick --corner tt,ss_cold,ff_hot,ss_hot --at code=0,31 --samples 0 -j $(JOBS) --out build/records/macro_kick
 	scripts/record.sh -a $(RECORDS)/macro_table.txt signoff sim records/macro.toml macro_tcq psrr --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j $(JOBS) --out build/records/macro_tcq
+
+# PRBS7 at 750 Mb/s and 1 Gb/s on the whole macro extracted, at the corners, and the eye at
+# the latch's inputs at 500 Mb/s beside them. At ss_cold the latch misses bits at 1 Gb/s, which
+# fails that row, so the record is kept whatever it gives.
+prbs-rates: $(VENV)/ready layout
+	mkdir -p $(RECORDS)
+	-scripts/record.sh $(RECORDS)/prbs_rates.txt signoff sim records/macro.toml prbs_500m_eye prbs_750m prbs_1g --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/prbs_rates
 
 # the latch's threshold and hysteresis from a slow ramp, extracted and schematic, and extracted at 1 GHz
 latch-ramp: $(VENV)/ready layout
