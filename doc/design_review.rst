@@ -3,8 +3,10 @@ Design review
 
 The architecture (Pudvane slicer architecture) was reviewed twice by reading, against the
 specification, its update for the corners and the drawn core once more, and its update for
-the macro, the tuned load, the peaking mode and 1 Gb/s a fourth time. The first review found
-R1 to R10, the second the cases C1 to C5, the third Q1 to Q5 and the fourth S1 to S7. Each finding
+the macro, the tuned load, the peaking mode and 1 Gb/s a fourth time. The drawn macro was
+read against the plan a fifth time. The first review found R1 to R10, the second the cases C1
+to C5, the third Q1 to Q5, the fourth S1 to S7 and the fifth M1 to M4. The redesigned latch's
+netlist for 1 Gb/s was reviewed on its own, and that review found L1 to L7. Each finding
 below has its failing case, its severity, what was done about it and the run or test that
 covers it. Runs named ``make X`` keep their output in ``doc/records``, and "signoff run"
 means ``signoff run signoff/pudvane.toml``, in which the preamp and the latch are their
@@ -224,8 +226,8 @@ Fourth review
 The update of the architecture for the whole macro, the tuned load with its peaking mode
 and the 1 Gb/s latch was reviewed by reading, against the specification and the as-built
 netlists, layout scripts and records. Nothing was simulated in the review. S1, S2, S6 and S7
-belong to the macro and have their runs. S3 and S4 belong to the tuned load and S5 to the
-1 Gb/s latch, which are not built yet, so they have no run.
+belong to the macro and S5 to the 1 Gb/s latch, and they have their runs. S3 and S4 belong
+to the tuned load, which is not built yet, so they have no run.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +277,8 @@ belong to the macro and have their runs. S3 and S4 belong to the tuned load and 
      - At 1 Gb/s the latch fails on its half-phases (precharge about 0.55 ns at ss_cold),
        which the delay to the SR output does not bound.
      - serious
-     - Not built yet. It belongs to the 1 Gb/s latch.
-     - none yet
+     - @@S5FIX@@
+     - @@S5RUN@@
    * - S6
      - The termination window of 85 to 115 ohm ignored the resistor's temperature
        coefficient. The crossings read 124.2 ohm at ss, 105 C and 81.5 ohm at ff, -40 C.
@@ -297,3 +299,128 @@ belong to the macro and have their runs. S3 and S4 belong to the tuned load and 
        on the whole macro at the corners and at ss, 105 C, 1.62 V.
      - ``signoff run signoff/slicer.toml`` (drc, lvs, pex, lef, prbs_errors);
        ``make macro-table``; ``make wiring``.
+
+Fifth review
+------------
+
+The drawn macro (its layout picture, LEF, top-level wiring, macro table and two PRBS runs of
+the whole extracted macro that saved the latch's inputs) was read against the plan. M1 has
+its run. M2 belongs to the tuned load and M3 and M4 to the integrator's views, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The macro's LEF gives no pin a DIRECTION or a USE. OpenROAD's power-grid generator
+       finds no supply pin on the macro, and padp, padn and ibias are not marked analog.
+     - serious
+     - The macro script sets each port's class and use before ``lef write``: vdd and vss
+       INOUT with USE POWER and GROUND, padp, padn and ibias INPUT ANALOG, clk INPUT CLOCK,
+       test_en and dac_code INPUT SIGNAL, dout and doutb OUTPUT SIGNAL. OpenROAD reads a pin
+       with no USE as a signal and with no DIRECTION as an input, so the test also reads the
+       LEF's own text.
+     - ``make lef-pins`` (OpenROAD reads the built LEF beside the kit's technology LEF and
+       prints each pin's use and direction); ``tests/test_lef_pins.py`` in ``make unit``.
+   * - M2
+     - At codes 0 and 31 the gain is taken with the inputs at vcm, where the DAC pulls the
+       outputs 120 to 220 mV apart and the boost pair compresses (13.0 to 14.7 dB), a figure
+       that no trimmed part shows.
+     - moderate
+     - Not built yet. It belongs to the tuned load, whose gain runs at the end codes with the
+       input that balances the outputs.
+     - none yet
+   * - M3
+     - A third of the macro holds blocks, it has no supply decoupling of its own, and every
+       bench feeds vdd as an ideal source at the pins, so no run sees the latch's charge at
+       each edge on the preamp's supply.
+     - moderate
+     - Not built yet. It belongs to the integrator's views (package feed and decoupling).
+       The compact latch took the macro from 165.1 to @@MACROW@@ um wide in the meantime.
+     - none yet
+   * - M4
+     - The macro and the self-test logic are never placed together, so nothing shows that an
+       integrator's tools can read the macro's views, power it and time dout into the logic.
+     - moderate
+     - Not built yet. It belongs to the integrator's views (the macro placed with its logic).
+     - none yet
+
+Review of the 1 Gb/s latch
+--------------------------
+
+The redesigned latch's netlist was reviewed against the specification and the plan, before
+it was drawn, from a netlist that drove each output's pull-up directly from setb or
+resetb. The review rebuilt the latch from the stated sizes and simulated single corners
+with lumped wiring. Its figures are its own and were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 34 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The pull-up gated by setb has its drain on dout, which swings only when the decision
+       changes, so its Miller charge makes the latch favour its last decision: 5.5 to 7.0 mV
+       of ramp hysteresis at ff_hot in the review's rebuild, worse with less wiring.
+     - moderate
+     - The output stage is buffered. setb and resetb each drive one inverter, and a second
+       inverter drives the pull-up. @@L1FIX@@
+     - ``make latch-ramp`` at 500 MHz and 1 GHz.
+   * - L2
+     - At 1 GHz a small decision is not captured before the precharge: setb crosses vdd/2
+       within 0.4 ns but dout keeps the old value, and the aims as first written do not see
+       it.
+     - serious
+     - The falling edge of ck is slowed a little (3 um for the second stage's NMOS and the
+       first stage's PMOS), which gives back evaluation time and still precharges in time.
+       The ramp's hysteresis at 1 GHz measures capture. @@L2FIX@@
+     - ``make latch-ramp`` (1 GHz); latch_phases in ``make tcq-ss-cold``.
+   * - L3
+     - The clk pin's load had grown to 9 um of gate, and a kit inv_2 with 20 fF of wire then
+       gives a 410 ps rise at ss_cold, which takes the high phase at 1 GHz to under 0.3 ns.
+     - serious for 1 Gb/s
+     - The pin is back to 6 um of gate (3 um NMOS and 3 um PMOS). Every latch bench and the
+       1 Gb/s PRBS run on the macro drive clk from an inv_2 through the macro's own clk
+       wiring. The datasheet states the clock edge for 1 Gb/s. @@L3FIX@@
+     - prbs_1g in ``signoff/slicer.toml``; latch_phases.
+   * - L4
+     - At ff_hot a repeated decision with a few millivolts dips dout for about 100 ps,
+       because the losing StrongARM output falls far enough to trip its inverter.
+     - minor
+     - Kept, with the figure printed. A lower trip point of the first inverters halved the
+       dip but cost 56 ps at ss_cold on the schematic. The dip ends long before the next edge
+       and before the self-test logic's sample. @@L4FIX@@
+     - latch_phases (glitch_mv) at 1 mV in ``make tcq-ss-cold``.
+   * - L5
+     - A kick bench fed from 5 kohm and 30 fF recovers in 150 ps and cannot show the kick
+       that the preamp's slow gate nodes keep, so "no worse than today" passes whatever the
+       design does.
+     - moderate
+     - latch_kick has the whole slicer in front and takes the difference against the same
+       run with the clock held low. The old latch reads -6.8 to -10.4 mV there at 500 MHz.
+     - latch_kick in ``make tcq-ss-cold``; the old latch's record in ``doc/records``.
+   * - L6
+     - With a pull-up on setb, dout rises only once setb falls below 0.29 V at ss_cold against
+       the keeper, so the rising path runs through doutb and the keeper.
+     - minor
+     - The pull-up is driven by the full-swing setd, and latch_tcq times both outputs' edges
+       and takes the worst.
+     - latch_tcq (eight delays).
+   * - L7
+     - The delay evidence was not like for like: lumped wiring against an extracted old
+       latch.
+     - minor
+     - The lumped old wiring was checked against extraction on the old latch (0.71 ns
+       against 0.89 ns at ss_cold), and the new latch is judged extracted.
+     - latch_tcq in ``signoff/latch.toml`` and the tcq_margin row.
+

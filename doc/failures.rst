@@ -233,3 +233,34 @@ termination script passes the generator its minimum length equal to the length i
 **Time step at the clock edge.** The delay bench on the macro first stopped with "timestep
 too small" at a falling clock edge with a 2 ps step. It runs with 5 ps, as the PRBS bench
 does.
+
+1 Gb/s latch
+------------
+
+The figures of this section come from the record of the old latch on the present benches
+(``doc/records/latch_before.txt``) and from single runs of ``signoff sim
+signoff/latch.toml`` on the schematic of that time, which were not kept. The notes on the
+latch tell each one in full.
+
+**Old latch at 1 GHz.** The latch before the redesign repeated its first decision at 1 GHz at
+tt and ss_cold, because the side that had discharged was still 72 mV (tt) and 690 mV
+(ss_cold) short of vdd at the next edge. Its clock buffer slowed the precharge edge on
+purpose. The buffer now drives both edges, the precharge devices are twice as wide and the
+layout is compact.
+
+**Pull-up on setb.** An output stage whose pull-up PMOS was gated by setb read 3.6 mV of ramp
+hysteresis at ff_hot on the schematic, because the pull-up's Miller charge depends on the
+stored decision. The output stage is now buffered by two inverters a side.
+
+**Small decisions lost at 1 GHz.** With the clock buffer balanced, a decision of a few
+millivolts at ss_cold had not reached the output stage before ck fell (3.7 mV of hysteresis
+at 1 GHz). The falling edge of ck is slowed a little, which gave 1.3 mV.
+
+**Kick bench that could not see the kick.** A kick bench fed from 5 kohm and 30 fF read 0.1
+to 0.2 mV for the old latch, and -10.4 mV at ss_cold once the preamp was in front. The bench
+now has the preamp in front.
+
+**Time step at the clock edge, again.** The half-phase bench at 500 MHz stopped with
+"timestep too small" at a clock edge whose breakpoint fell next to another. The clock's delay
+moved by 5 ps.
+

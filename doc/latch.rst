@@ -3,39 +3,50 @@ Latch
 
 The latch samples the preamp outputs once a bit. It is an NMOS-input StrongARM
 latch that is precharged while clk is low and evaluates on the rising edge,
-followed by a NAND SR latch that holds the decision through the next precharge,
-and two output inverters. The block has its own two-stage clock buffer, so the
-clk pin sees only two small gates. dout goes high when v(inp) > v(inn) at the
-rising edge, and doutb is its complement. The netlist is hand-written in
+followed by an SR output stage that holds the decision through the next
+precharge. The block has its own two-stage clock buffer, so the clk pin sees
+only two small gates. dout goes high when v(inp) > v(inn) at the rising edge,
+and doutb is its complement. The netlist is hand-written in
 ``circuits/pudvane_latch.spice`` and the layout is drawn by
 ``layout/pudvane_latch.tcl``.
+
+The block was redesigned for 1 Gb/s. At 1 GHz each half of the clock period is
+0.5 ns less its edges, so the decision must reach the output stage within the
+high phase and the precharge must finish within the low phase. The first latch
+needed 0.77 ns to precharge at ss_cold and repeated its last decision at 1 GHz
+(see "Failures met").
 
 Circuit
 -------
 
-The clock buffer makes ``ck`` from clk with two inverters. Both are skewed
-toward the evaluating edge (``ckb`` falling, ``ck`` rising), because that edge
-is in the clock-to-output path while the precharge edge has half a period.
+The clock buffer makes ``ck`` from clk with two inverters. While ``ck`` is low,
+four PMOS precharge ``setb``, ``resetb`` and the pair drains ``fp``, ``fn`` to
+vdd. When ``ck`` rises, the tail turns on, the input pair discharges ``fp`` and
+``fn``, and the cross-coupled NMOS and PMOS pairs regenerate until one output is
+at vss. For v(inp) > v(inn), ``setb`` falls, and for v(inp) < v(inn),
+``resetb`` falls.
 
-While ``ck`` is low, four PMOS precharge ``setb``, ``resetb`` and the pair
-drains ``fp``, ``fn`` to vdd, so no charge is left from the last decision. When
-``ck`` rises, the tail turns on, the input pair discharges ``fp`` and ``fn``,
-and the cross-coupled NMOS and PMOS pairs regenerate until one output is at vss.
-For v(inp) > v(inn), ``setb`` falls and sets ``q``. For v(inp) < v(inn),
-``resetb`` falls and resets ``q``. The inverters make ``dout`` from ``qb`` and
-``doutb`` from ``q``. While both StrongARM outputs are high the SR latch holds.
+The buffer's second stage has a PMOS four times as wide as its NMOS, so ``ck``
+rises fast and falls a little slower. The evaluating edge is in the delay path,
+and at 1 GHz a small input needs the whole high phase to regenerate. The
+precharge still finishes well inside the low phase.
 
-Each StrongARM output drives the bottom NMOS of its NAND stack. That device's
-drain is at vss in either state of the SR latch, so the load that the
-StrongARM sees does not depend on the stored bit. The input PMOS of each NAND
-is the one load that still does, which is why it is kept small (see
+The output stage is buffered. ``setb`` drives one inverter whose output ``set``
+rises on a set decision, and a second inverter makes ``setd``, which falls.
+``resetb`` has the same pair (``reset`` and ``resetd``). dout is pulled up by a
+PMOS on ``setd`` and pulled down by an NMOS on ``reset``. doutb is pulled up by
+a PMOS on ``resetd`` and down by an NMOS on ``set``. Two minimum-size
+cross-coupled inverters keep the decision while both StrongARM outputs are back
+at vdd and all four drivers are off. A set therefore pulls doutb down two gates
+after ``setb`` and pulls dout up three gates after it.
+
+We buffer the StrongARM outputs because their load must not depend on the stored
+decision. Each of ``setb`` and ``resetb`` drives only an inverter whose output
+is low after every precharge, so its charge is the same whatever the last
+decision was. A pull-up gated by ``setb`` itself has its drain on dout, which
+only swings when the decision changes. Its Miller charge then slows the side
+that would change the stored bit, and the latch favours its last decision (see
 "Failures met").
-
-The slowest path is a rising ``dout``, which takes three gates after the
-StrongARM (``setb`` falls, ``q`` rises, ``qb`` falls). A falling ``dout``
-takes two. On the extracted layout at ss_cold, the 0.89 ns splits roughly as
-0.12 ns in the clock buffer, 0.16 ns to ``setb``, 0.34 ns from ``setb`` to
-``q`` and 0.27 ns through ``qb`` to ``dout``.
 
 Ports
 -----
@@ -55,29 +66,11 @@ doutb   output     complement of dout
 Device sizes
 ------------
 
-Every device has l = 0.15 um. Widths are in um. The schematic gives each
-device as one instance with nf = 1. The layout draws the wide ones as several
-equal devices, which LVS merges.
+Every device has l = 0.15 um. Widths are in um. The schematic gives each device
+as one instance with nf = 1. The layout draws the wide ones with several fingers
+or as several devices, which LVS merges.
 
-==========================  ====  =====  =====================================================================
-Devices                     Type  W      Reason
-==========================  ====  =====  =====================================================================
-XMB1N                       n     3      first buffer stage, fast evaluating edge
-XMB1P                       p     2      precharge edge only
-XMB2N                       n     1.5    precharge edge only
-XMB2P                       p     12     drives the tail, the precharge gates and the ck wiring, drawn as 4 x 3
-XMT                         n     12     tail, as wide as both sides of the pair, drawn as 4 x 3
-XM1A, XM1B, XM2A, XM2B      n     3      input pair, 6/0.15 a side in two devices for a common-centroid layout
-XM3, XM4                    n     4      cross-coupled NMOS, regenerates against the setb and resetb wiring
-XM5, XM6                    p     1      cross-coupled PMOS, restores the losing output
-XM7, XM8                    p     2      output precharge, including the wiring, within half a period at ss_cold
-XM9, XM10                   p     1.5    precharge of fp and fn, see "Failures met"
-XMS1P, XMR1P                p     2      NAND inputs, limited by the hysteresis
-XMS2P, XMR2P                p     0.5    NAND holding devices, barely fight a set
-XMS1N, XMS2N, XMR1N, XMR2N  n     2      NAND stacks
-XMO1N, XMO2N                n     1      output inverters
-XMO1P, XMO2P                p     2      output inverters, twice the NMOS
-==========================  ====  =====  =====================================================================
+@@SIZES@@
 
 The schematic has no estimated wire loads. The drawn block brings its own, and
 LVS compares the layout with the schematic as it is simulated.
@@ -85,168 +78,111 @@ LVS compares the layout with the schematic as it is simulated.
 Layout
 ------
 
-The latch is one row of the kit's generator devices, 60.3 um by 16.5 um
-(993 um2), drawn by a Magic script that needs nothing but the PDK::
-
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pudvane_latch.tcl
-
-It writes ``build/layout/pudvane_latch.mag`` with one subcell a device and
-``build/layout/pudvane_latch.gds``. The script ends with exit status 1 when
-Magic's DRC count is not zero, and 2 on a script error.
+@@LAYOUT@@
 
 .. image:: plots/layout_latch.png
 
-From left to right the row holds the clock buffer, then the StrongARM, mirrored
-about the centre of its input pair, then the SR latch and the output
-inverters, mirrored about their own centre. The StrongARM reads, from the
-centre out, MT, M2, M1 and MT again on each side (the input pair is ABBA, with
-a tail device beyond each pair), then M3 or M4 and the PMOS group of M5 to M10.
-The devices of a group share one n-well or the substrate, and a few of them
-carry a guard ring that taps it. All four input devices have one, so that fp
-and fn see the same surroundings.
+Testbenches
+-----------
 
-Sources and drains leave upward on metal2 to horizontal metal3 tracks, and
-gates leave downward to a second set of tracks below the row. A net that needs
-both crosses the row in a gap between two devices. vdd and vss run the full
-length of the upper tracks.
+Every latch bench drives clk from a 50 ps PWL edge through a kit
+``sky130_fd_sc_hd__inv_2`` and loads dout with a ``sky130_fd_sc_hd__dfxtp_1``
+and doutb with a ``sky130_fd_sc_hd__buf_2``, each with 10 fF of wire. The
+common mode comes from the preamp itself: each deck holds the whole front end
+(``pudvane_slicer`` at mid code 16, pads open, its own latch held in precharge),
+runs ``op``, takes the mean of the preamp outputs, sets the parameter ``vcm`` to
+it with ``alterparam`` and runs the transient after ``reset``. The inputs are fed
+through 5 kohm with 30 fF to vss. Each deck includes the schematics of every
+block it uses, and signoff drops the deck's copies of the cells it supplies, so
+the same decks serve ``signoff/latch.toml``, where only the latch is extracted,
+and ``signoff/pudvane.toml``.
 
-Paired nets are drawn as mirror images, because any coupling that differs
-between setb and resetb, or between inp and inn, shows up as offset or
-hysteresis. A pair that stays on its own side of the axis (setb and resetb
-above the row, q and qb, sq and sqb, dout and doutb) shares one track split at
-the axis. A pair that spans the axis (fp and fn, q and qb below the row) is
-twisted there, one net jogging on metal3 and the other bridging on metal4.
-setb and resetb below the row are twisted at both axes, so each spends the
-same length on each track. inp and inn are each symmetric on their own, and
-each runs between two vss shields.
+===============  =====================================================================
+Bench            What it runs and prints
+===============  =====================================================================
+latch_tcq        four decisions at +/-10 mV at 500 MHz, each toggling both outputs;
+                 tcq_ns is the worst delay from the clk pin at 50 % to dout or doutb
+                 at 50 %, and power_uw the latch's own supply power
+latch_phases     1 GHz, +/-30 mV in runs of three edges; decide_ns is the worst delay
+                 from the clk pin's rising 50 % until setb or resetb crosses vdd/2,
+                 precharge_ns the worst delay from its falling 50 % until setb,
+                 resetb, fp and fn all stay within 50 mV of vdd, precharge_lacking_mv
+                 what they still lack at the next edge, and glitch_mv the largest
+                 excursion of dout or doutb from its rail over a period that repeats
+                 the last decision
+latch_ramp       input ramp from -6 mV to +6 mV and back over 160 ns; the thresholds
+                 on the way up and down give offset_mv and hysteresis_mv at 500 MHz
+                 or, with ``--at period=1n``, at 1 GHz
+latch_kick       the whole slicer at mid code with +/-10 mV at the pads in runs of four
+                 bits, once clocked and once with clk held low; kick_mv is half the
+                 difference of the latch input's error at the edge after a high and
+                 after a low decision
+===============  =====================================================================
 
-``signoff extract signoff/latch.toml pudvane_latch`` writes the extracted
-netlist in a few seconds. The nets that set the delay carry, summed over every
-capacitor on the net (record of ``make wiring``):
+The 30 mV of latch_phases lies under the least overdrive that the 1 Gb/s eye
+leaves at the latch inputs at every corner (record of ``make prbs-rates``).
+vdd/2 is at or below the trip point of the inverter that ``setb`` drives, so
+the decision time is read late rather than early.
 
-===========================  ==============
-Net                          Wiring (fF)
-===========================  ==============
-ck                           17.6
-setb, resetb                 16.8, 16.9
-tail                         16.2
-q, qb                        10.8, 10.8
-fp, fn                       10.1, 10.1
-ckb                          8.0
-inp, inn                     3.5, 2.9
-===========================  ==============
-
-inp carries 0.6 fF more than inn, which only slows its source a little.
-
-Testbench
----------
-
-``bench/latch_tcq.spice`` drives clk from a 50 ps PWL edge through a kit
-``sky130_fd_sc_hd__inv_2``. Each input is fed through 5 kohm with 30 fF to vss.
-The common mode comes from the preamp itself: the deck holds the whole front
-end (``pudvane_slicer`` with its bias, preamp and trim DAC at mid code 16, pads
-open, its own latch held in precharge), runs ``op``, takes the mean of the
-preamp outputs, sets the parameter ``vcm`` to it with ``alterparam`` and runs
-the transient after ``reset``. The sources then sit at vcm plus or minus 5 mV.
-The common mode follows the process and the supply. It is printed as ``cm``.
-
-dout is loaded by a ``sky130_fd_sc_hd__dfxtp_1`` and doutb by a
-``sky130_fd_sc_hd__buf_2``, each with 10 fF of wire. The clock period is 2 ns
-(500 MHz). The first decision at 1 ns sets the SR latch, because the operating
-point can leave it balanced. The four measured decisions at 3, 5, 7 and 9 ns
-alternate between +10 mV and -10 mV, so each one toggles dout. tcq_ns is the
-worst of the four delays from the clk pin at 50 % to dout at 50 %.
-
-The deck includes the schematics of every block it uses. signoff drops the
-deck's copies of the cells it supplies, so the same deck serves
-``signoff/latch.toml``, where only the latch is supplied (extracted), and
-``signoff/pudvane.toml``. Note that the measures run in the ``.control``
-block, because ngspice in batch mode keeps no vectors for ``.meas`` cards.
+The kick is what the latch leaves at its own inputs. Each evaluation draws
+charge through the input pair's gate capacitance, with a sign set by the
+decision, and the preamp's gate nodes recover from it slowly, so the charge
+builds up over a run of equal bits. A 5 kohm and 30 fF source recovers in
+150 ps and cannot show this, so latch_kick has the real preamp in front and
+takes the difference against the same run with the clock held. Negative means
+the input moved away from the last decision.
 
 Results
 -------
 
-``signoff run signoff/latch.toml`` ends in SIGNOFF PASS: zero DRC errors in
-Magic and KLayout, LVS with 29 devices and 7 ports matching, and the tcq row
-met at every corner on the extracted layout. The corner rows below come from
-the record of ``make tcq-ss-cold`` (``signoff sim signoff/latch.toml latch_tcq
---corner tt,ss_cold,ff_hot``, with ``--schematic`` for the schematic column, and
-ss_cold with ``--at temp=105``). The ff crossings come from the record of
-``make crossings``, where the preamp and the latch are both extracted.
-
-=====================  ========  ======  ========  =============  ==============
-Corner                 vdd (V)   T (C)   cm (V)    tcq schematic  tcq extracted
-=====================  ========  ======  ========  =============  ==============
-tt                     1.80      27      1.209     0.309 ns       0.565 ns
-ss_cold                1.62      -40     1.166     0.456 ns       0.888 ns
-ff_hot                 1.98      105     1.215     0.247 ns       0.441 ns
-ss, hot, low supply    1.62      105     1.054                    0.823 ns
-ff, hot, low supply    1.62      105     0.911                    0.675 ns
-ff, cold, low supply   1.62      -40     1.036                    0.633 ns
-=====================  ========  ======  ========  =============  ==============
-
-The specification's limit is 1.0 ns at every corner. The extracted latch misses
-the architecture's targets of 0.4 ns at tt and 0.85 ns at ss_cold, by 0.17 ns
-and 0.04 ns. The common mode is the preamp's own at each corner, so these
-figures move when the preamp does.
-
-Mismatch
-~~~~~~~~
-
-The row is judged without mismatch. The same record holds 20 mismatch samples
-of the extracted latch at tt and at ss_cold. In 5 of the 20 at each corner dout
-never toggles, because the sample's own offset exceeds the bench's 10 mV drive,
-so those samples give no delay. The input pair of 6/0.15 a side therefore has
-an offset of roughly 9 mV sigma at the latch input. In the slicer the preamp's
-gain of about 8 puts some 80 mV at the latch for 10 mV at the pads, and the trim
-takes out the latch's share of the offset. The trim bench measures that share
-in every sample (latch_share_mv, -0.93 to 1.30 mV at ss_cold and -1.26 to
-1.63 mV at ff_hot at the slicer input over 20 samples, all five blocks
-extracted, in the record of ``make mismatch-corners`` at e650bf9). A delay under mismatch
-with an overdrive of 10 mV beyond each sample's own offset is not run.
-
-Power
-~~~~~
-
-The latch_tcq deck supplies the latch through its own 0 V source and averages
-its current from 2.5 ns to 10.5 ns, while dout toggles every cycle at 500 MHz,
-the worst data pattern (power_uw in the record of ``make tcq-ss-cold``).
-
-=========  ===================  ====================
-Corner     Extracted (uW)       Schematic (uW)
-=========  ===================  ====================
-tt         352                  216
-ss_cold    275                  168
-ff_hot     459                  280
-=========  ===================  ====================
-
-The architecture's budget is 0.5 mW.
-
-Threshold and hysteresis
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-Bench ``latch_ramp`` (``bench/latch_ramp.spice``) clocks the latch at 500 MHz
-while the differential input ramps from -6 mV to +6 mV and back over 160 ns,
-0.3 mV a clock, with the common mode and source impedance of latch_tcq. The
-input at each rising edge and the decision that it gave show where the decision
-changes on the way up and on the way down. The table gives the middle of the two
-thresholds (offset) and their distance (hysteresis), at the latch input pins,
-from the record of ``make latch-ramp``.
-
-=========  ===================  ===================  ======================
-Corner     Offset, extracted    Hysteresis, extr.    Hysteresis, schematic
-=========  ===================  ===================  ======================
-tt         +0.07 mV             2.01 mV              3.55 mV
-ss_cold    +0.27 mV             2.01 mV              0.55 mV
-ff_hot     -0.25 mV             3.20 mV              5.35 mV
-=========  ===================  ===================  ======================
-
-Through the preamp's gain of about 8 this is 0.25 mV to 0.4 mV at the slicer
-input on the extracted latch. The trim search can see it when the residual
-offset is small. The ramp was run without mismatch.
+@@RESULTS@@
 
 Failures met
 ------------
+
+The latch before the redesign, with a NAND SR latch and a long single row, was
+run on the present benches at its last commit (record ``latch_before.txt``). At
+1 GHz it repeated its first decision at tt and ss_cold. The side that had
+discharged was still short of vdd at the next edge (by 72 mV at tt and 690 mV at
+ss_cold), which gave it a head start larger than the 10 mV input, and the ramp
+at 1 GHz never turned dout high at either corner. Its precharge took 0.77 ns at
+ss_cold, because the clock buffer's precharge edge had been slowed on purpose
+(an NMOS of 1.5 um against 12 um for the PMOS in the second stage) and the
+precharge devices were small against 17 fF of wiring on each output. The new
+buffer's NMOS is 3 um, the precharge devices are twice as wide, and the compact
+layout carries far less wiring.
+
+The first netlist of the new latch drove each output's pull-up PMOS directly from
+``setb`` or ``resetb``, which saved two gates in the path. In single runs of the
+schematic with half of the old wiring added as capacitors, which were not kept,
+the ramp read 3.6 mV of hysteresis at ff_hot, more than the 3.2 mV of the old
+latch. The pull-up's drain is dout, which swings only when the decision
+changes, so its Miller charge on ``setb`` depends on the stored bit. Less wiring
+on ``setb`` made it worse. Halving the pull-up to 1.5 um on the drawn latch gave
+1.5, 0.9 and 1.8 mV at tt, ss_cold and ff_hot, but left the pull-up barely
+stronger than the keeper at ss_cold. The output stage is now buffered, and the
+StrongARM outputs see only an inverter each.
+
+With the clock buffer balanced for both edges, the ramp at 1 GHz read 3.7 mV of
+hysteresis at ss_cold on the schematic with half of the old wiring (single runs,
+not kept). A small input had not regenerated far enough to reach the output stage
+before ``ck`` fell, so dout kept the last decision. Slowing the falling edge of
+``ck`` a little (3 um for the second stage's NMOS and the first stage's PMOS,
+which were 6 um) gave 1.3 mV and still precharged within 0.38 ns there.
+
+The first kick bench fed the latch from 5 kohm and 30 fF, as the other latch
+benches do. It read 0.1 to 0.2 mV for the old latch at 500 MHz, because that
+source recovers in 150 ps. With the real preamp in front, the old latch reads
+-6.8, -10.4 and -5.5 mV at tt, ss_cold and ff_hot (record ``latch_before.txt``),
+since the preamp's gate nodes recover over tens of nanoseconds and the charge of
+a run of equal decisions builds up. latch_kick now has the preamp in front.
+
+At 500 MHz the half-phase bench once stopped with "timestep too small" at the
+clock source's falling edge at 16 ns, where the pulse's delay of one period less
+25 ps put a breakpoint next to another. The delay is now one period less 30 ps.
+
+The latch before the redesign met the failures below while it was designed and
+drawn.
 
 In the first netlist the StrongARM outputs drove the top NMOS of each NAND
 stack. The source and drain of that device sit at vss in one state of the SR
