@@ -1,517 +1,481 @@
 # Pudvane latch layout, run from the project root in Magic with the sky130A setup
 
-# Every device is a kit generator cell, placed in one row with the clock buffer at the
-# left end, the StrongARM mirrored about its input pair and the SR latch mirrored about
-# its own centre. Sources, drains and guard rings leave upward to metal3 tracks and gates
-# leave downward to a second set of tracks. A net that needs both crosses the row in a
-# gap between cells. Paired nets are drawn as mirror images, because any coupling that
-# differs between setb and resetb, or between inp and inn, shows up as offset. A pair
-# that stays on its own side shares one track, and a pair that spans an axis is twisted.
+source layout/draw.tcl
 
-# A Tcl error would otherwise leave Magic with exit status 0.
-if {[catch {
+set ports {vdd vss inp inn clk dout doutb}
+
+# Rows from the bottom, each mirrored about x = 0. A holds the input pair ABBA with a dummy and
+# half the tail beyond each end, A2 the NMOS cross-coupled pair about the clock buffer's output
+# NMOS, B the PMOS cross-coupled pair and the precharge about its output PMOS, C and D the SR
+# stage's PMOS and NMOS about the buffer's input stage. The dummies have gate, source and drain
+# on vss, so LVS drops them.
+#
+# Each entry is name, type, finger width, fingers, a drawing option and the distance of the
+# diffusion's centre left of the axis; a negative distance places the partner on the right,
+# turned sideways. The option is the gate side of a single finger (topc, botc), stripes left
+# without metal1 (bare, or bare_supply for the supply stripes alone), or turned, which flips a
+# pair the other way round.
+set rows {
+    A {
+        {M2A n 3 1 botc 0.565} {M1A n 3 1 botc 1.595} {DA n 3 1 botc 2.625} {MTa n 3 2 {} 3.915}
+        {M2B n 3 1 botc -0.565} {M1B n 3 1 botc -1.595} {DB n 3 1 botc -2.625} {MTb n 3 2 {} -3.915}
+    }
+    A2 {
+        {MB2N n 1.5 4 bare_supply 0} {M3 n 2 2 bare 2.01} {M4 n 2 2 bare -2.01}
+    }
+    B {
+        {MB2P p 3 4 bare_supply 0}
+        {M5 p 1 1 botc 1.77} {M9 p 3 1 botc 2.8} {M7 p 2 2 turned 4.09}
+        {M6 p 1 1 botc -1.77} {M10 p 3 1 botc -2.8} {M8 p 2 2 turned -4.09}
+    }
+    C {
+        {MB1P p 3 2 {} 0}
+        {MI1P p 2 1 topc 1.29} {MUP p 1.5 1 topc 2.32} {MK1P p 0.42 1 topc 3.35}
+        {MI2P p 2 1 topc -1.29} {MUPB p 1.5 1 topc -2.32} {MK2P p 0.42 1 topc -3.35}
+    }
+    D {
+        {MB1N n 1.5 2 {} 0}
+        {MI1N n 1 1 botc 1.29} {MDN n 2 1 botc 2.32} {MK1N n 0.42 1 botc 3.35}
+        {MI2N n 1 1 botc -1.29} {MDNB n 2 1 botc -2.32} {MK2N n 0.42 1 botc -3.35}
+    }
+}
+
+# Each row's diffusions are aligned at the edge away from their gate contacts: y of that edge,
+# and whether it is their bottom
+set row_edges {A {3.0 0} A2 {4.2 1} B {7.6 1} C {15.0 0} D {17.6 1}}
+
+set failed [catch {
     set cell pudvane_latch
-    set out build/layout
-    file mkdir $out
-    cd $out
-    foreach old [glob -nocomplain ${cell}.mag ${cell}.gds ${cell}_*.mag] {
-        file delete $old
-    }
-    load $cell
-    snap internal
+    open_cell $cell
 
-    # devices: name, type, width, drain, gate, source, mirrored, own guard ring
-    # Some devices carry a guard ring, which taps the substrate or the group's n-well
-    # for the others. The four input devices all have one, and a tail device stands on
-    # the far side of each input pair, so that both inputs, and fp and fn, see alike
-    # surroundings. MB2P and MT are drawn as four 3 um devices each.
-    set devices {
-        {MB1N  n 3   ckb    clk    vss  0 1}
-        {MB2N  n 1.5 ck     ckb    vss  0 0}
-        {MB1P  p 2   ckb    clk    vdd  0 1}
-        {MB2P1 p 3   ck     ckb    vdd  0 0}
-        {MB2P2 p 3   ck     ckb    vdd  0 0}
-        {MB2P3 p 3   ck     ckb    vdd  0 0}
-        {MB2P4 p 3   ck     ckb    vdd  0 0}
-        {M7    p 2   setb   ck     vdd  0 1}
-        {M5    p 1   setb   resetb vdd  0 0}
-        {M9    p 1.5 fp     ck     vdd  0 0}
-        {M3    n 4   setb   resetb fp   0 0}
-        {MT1   n 3   tail   ck     vss  0 0}
-        {M1A   n 3   fp     inp    tail 0 1}
-        {M2A   n 3   fn     inn    tail 0 1}
-        {MT2   n 3   tail   ck     vss  0 0}
-        {MT3   n 3   tail   ck     vss  1 0}
-        {M2B   n 3   fn     inn    tail 1 1}
-        {M1B   n 3   fp     inp    tail 1 1}
-        {MT4   n 3   tail   ck     vss  1 0}
-        {M4    n 4   resetb setb   fn   1 0}
-        {M10   p 1.5 fn     ck     vdd  1 0}
-        {M6    p 1   resetb setb   vdd  1 0}
-        {M8    p 2   resetb ck     vdd  1 1}
-        {MS1P  p 2   q      setb   vdd  0 1}
-        {MS2P  p 0.5 q      qb     vdd  0 0}
-        {MO2P  p 2   doutb  q      vdd  0 0}
-        {MO2N  n 1   doutb  q      vss  0 0}
-        {MS2N  n 2   q      qb     sq   0 0}
-        {MS1N  n 2   sq     setb   vss  0 1}
-        {MR1N  n 2   sqb    resetb vss  1 1}
-        {MR2N  n 2   qb     q      sqb  1 0}
-        {MO1N  n 1   dout   qb     vss  1 0}
-        {MO1P  p 2   dout   qb     vdd  1 0}
-        {MR2P  p 0.5 qb     q      vdd  1 0}
-        {MR1P  p 2   qb     resetb vdd  1 1}
+    # One generator cell at the origin, with its layers in its own coordinates
+    set unit [dict create]
+    proc make {name type width fingers side} {
+        global unit
+        box 0 0 0 0
+        set gates [switch $side {
+            topc { list topc 1 botc 0 }
+            botc { list topc 0 botc 1 }
+            bare { list viasrc 0 viadrn 0 }
+            bare_supply { list viadrn 0 }
+            default { list }
+        }]
+        dict set unit $name turned [expr {$side eq "turned"}]
+        magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 X$name w $width l 0.15 nf $fingers guard 0 {*}$gates
+        lassign [keep_generated $name] layers paint
+        set diff [bound [concat [dict get $layers ${type}diff] [dict get $layers ${type}mos]]]
+        lassign $paint x1 y1
+        dict set unit $name [dict merge [dict get $unit $name] [dict create type $type layers $layers \
+            paint $paint diff $diff dx [expr {-$x1}] dy [expr {-$y1}] flip 0]]
+    }
+    proc get {name key} {
+        global unit
+        dict get $unit $name $key
     }
 
-    # axes of symmetry, midway between two devices
-    set axes {core {M1A M1B} sr {MS1N MR1N}}
-
-    # nets that cross the row, in the gap right of the named device
-    set crossings {
-        ckb MB2N  ck MB2P4  setb M7  resetb M6  q MS2P  qb MO1P  vss MT2
-    }
-
-    # the SR axis is widened for the twist of setb and resetb there
-    set wide_after {MS1N}
-
-    # tracks, counted from the row outward: power, single nets, pairs split at an axis
-    # (left net first), pairs twisted at their axes on two tracks, and shields
-    # Each input is symmetric on its own and runs between two vss shields, which keep
-    # ck, setb and resetb off it. Without them each precharge kicked inp and inn apart
-    # by several mV, with a sign set by the last decision.
-    set up_plan {
-        {0 power vss} {1 power vdd}
-        {2 single tail} {2 split sq sqb sr} {2 single ck}
-        {3 twist fp fn core 1 mirror} {3 single ckb} {4 split doutb dout sr}
-        {5 split setb resetb core} {5 split q qb sr}
-    }
-    set down_plan {
-        {0 single ck}
-        {1 shield vss inp} {2 single inp} {3 single inn} {4 shield vss inp}
-        {1 twist q qb sr 1 mirror} {1 single clk} {2 single ckb}
-        {6 twist setb resetb {core sr} 2 union}
-    }
-    set ports {vdd vss inp inn clk dout doutb}
-
-    set narrow_gap 0.45
-    set wide_gap 1.0
-    set track_width 0.34
-    set track_space 0.36
-    set power_width 0.6
-    set bridge 0.8
-
-    # geometry helpers, in um on the 5 nm grid
-    proc grid {x} { expr {round($x * 200.0) / 200.0} }
-    proc rect {layer x1 y1 x2 y2} {
-        box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-        paint $layer
-    }
-    proc square {layer x y half {stretch 0}} {
-        rect $layer [expr {$x - $half - $stretch}] [expr {$y - $half}] \
-            [expr {$x + $half + $stretch}] [expr {$y + $half}]
-    }
-    proc via1 {x y} {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        square via1 $x $y 0.13
-    }
-    proc via2 {x y} {
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-        square via2 $x $y 0.14
-        square metal3 $x $y 0.17
-    }
-    proc via3 {x y} {
-        square metal3 $x $y 0.16 0.03
-        square via3 $x $y 0.16
-        square metal4 $x $y 0.165
-    }
-    proc stub {x y1 y2} {
-        rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
-    }
-    proc hline {layer x1 x2 y half} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-    }
-    proc vline {layer x y1 y2 half} {
-        rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-    }
-
-    # rectangles of one layer in a saved cell, in um and in the cell's own coordinates
-    proc layer_rects {file layer} {
-        set rects {}
-        set inside 0
-        set handle [open $file]
-        foreach line [split [read $handle] "\n"] {
-            if {[regexp {^<< (\S+) >>} $line -> name]} {
-                set inside [expr {$name eq $layer}]
-            } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-                lappend rects [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                    [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
-            }
-        }
-        close $handle
-        return $rects
-    }
-
-    # full extent of a saved cell
-    proc cell_extent {file} {
-        set xs {}
-        set ys {}
-        set inside 0
-        set handle [open $file]
-        foreach line [split [read $handle] "\n"] {
-            if {[regexp {^<< (\S+) >>} $line -> name]} {
-                set inside [expr {$name ni {checkpaint properties}}]
-            } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-                lappend xs $x1 $x2
-                lappend ys $y1 $y2
-            }
-        }
-        close $handle
-        return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-    }
-    proc extent_of {rects} {
-        list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]] \
-            [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] \
-            [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]] \
-            [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]
-    }
-
-    # place the row, each cell's diffusion or ring starting at the cursor and its
-    # lowest shape at y = 0
-    set x 0.0
-    set row {}
-    set previous ""
-    foreach device $devices {
-        lassign $device name type width drain gate source mirrored ring
-        if {$previous ne ""} {
-            set wide [expr {$type ne [dict get $previous type] || [dict get $previous name] in [concat [dict values $crossings] $wide_after]}]
-            set x [expr {$x + ($wide ? $wide_gap : $narrow_gap)}]
-        }
-        box [grid $x]um 0um [grid $x]um 0um
-        set options [list w $width l 0.15 nf 1 guard $ring topc 0 botc 1]
-        if {$ring} { lappend options [expr {$mirrored ? "viagr" : "viagl"}] 100 }
-        magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 X$name {*}$options
-        set generated [lindex [lindex [lindex [what -list] 2] 0] 1]
-        cellname rename $generated ${cell}_$name
-        writeall force ${cell}_$name
-        set file ${cell}_$name.mag
-
-        set tap_layer [expr {$type eq "n" ? "psubdiff" : "nsubdiff"}]
-        if {$ring} {
-            lassign [extent_of [layer_rects $file $tap_layer]] cx1 cy1 cx2 cy2
-        } else {
-            lassign [extent_of [layer_rects $file ${type}diff]] cx1 - cx2 cy2
-            set cy1 [lindex [extent_of [layer_rects $file poly]] 1]
-        }
+    # Moves a cell so that its diffusion's centre is at x and its aligned edge at y. Right of the
+    # axis the cell is turned sideways, which flips it about the centre of its paint; a pair marked
+    # turned is flipped the other way round.
+    proc place {name x y bottom} {
+        global unit
+        lassign [get $name diff] x1 y1 x2 y2
+        set edge [expr {$bottom ? $y1 : $y2}]
+        set dx [expr {round(($x - ($x1 + $x2) / 2) * 200)}]
+        set dy [expr {round(($y - $edge) * 200)}]
+        set mx [expr {$dx - round([get $name dx] * 200)}]
+        set my [expr {$dy - round([get $name dy] * 200)}]
+        select clear
         select cell X$name
-        lassign [box values] bx1 by1
-        lassign [cell_extent $file] lx1 ly1
-        set dx [expr {($bx1 - $lx1) * 0.005}]
-        set dy [expr {($by1 - $ly1) * 0.005}]
-        set shift_x [expr {round(($x - $cx1 - $dx) * 200)}]
-        set shift_y [expr {round((0 - $cy1 - $dy) * 200)}]
-        if {$shift_x} { move [expr {$shift_x > 0 ? "e" : "w"}] [expr {abs($shift_x)}] }
-        if {$shift_y} { move [expr {$shift_y > 0 ? "n" : "s"}] [expr {abs($shift_y)}] }
-        set dx [expr {$dx + $shift_x * 0.005}]
-        set dy [expr {$dy + $shift_y * 0.005}]
-
-        # pin places from the generated cell
-        set stripes {}
-        foreach r [layer_rects $file ${type}diffc] {
-            lassign $r x1 y1 x2 y2
-            lappend stripes [list [expr {($x1 + $x2) / 2 + $dx}] [expr {$y2 + $dy}]]
+        if {$mx} { move [expr {$mx > 0 ? "e" : "w"}] [expr {abs($mx)}] }
+        if {$my} { move [expr {$my > 0 ? "n" : "s"}] [expr {abs($my)}] }
+        if {($x > 0.01) != [get $name turned]} {
+            sideways
+            dict set unit $name flip 1
         }
-        set stripes [lsort -real -index 0 $stripes]
-        if {$mirrored} { set stripes [lreverse $stripes] }
-        lassign [lindex [layer_rects $file polycont] 0] x1 y1 x2 y2
-        set gate_xy [list [expr {($x1 + $x2) / 2 + $dx}] [expr {$y1 + $dy}]]
-        set tap_xy {}
-        if {$ring} {
-            set taps [lsort -real -index 0 [layer_rects $file ${tap_layer}cont]]
-            lassign [lindex $taps [expr {$mirrored ? "end" : 0}]] x1 y1 x2 y2
-            set tap_xy [list [expr {($x1 + $x2) / 2 + $dx}] [expr {$y2 + $dy}]]
-        }
-        set well {}
-        if {$type eq "p"} {
-            lassign [lindex [layer_rects $file nwell] 0] x1 y1 x2 y2
-            set well [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-        }
-        set body [expr {$type eq "n" ? "vss" : "vdd"}]
-        set right [expr {$cx2 + $dx}]
-        set previous [dict create name $name type $type left $x right $right \
-            top [expr {$cy2 + $dy}] source [lindex $stripes 0] drain [lindex $stripes 1] \
-            gate $gate_xy tap $tap_xy well $well nets [list $source $drain $gate $body]]
-        lappend row $previous
-        set x $right
-    }
-    set names [lmap d $row {dict get $d name}]
-    set rowtop [tcl::mathfunc::max {*}[lmap d $row {dict get $d top}]]
-    set row_left [dict get [lindex $row 0] left]
-    set row_right [dict get [lindex $row end] right]
-    set axis [dict create]
-    dict for {name pair} $axes {
-        set first [lindex $row [lsearch $names [lindex $pair 0]]]
-        set second [lindex $row [lsearch $names [lindex $pair 1]]]
-        dict set axis $name [grid [expr {([dict get $first left] + [dict get $second right]) / 2}]]
+        select clear
+        dict set unit $name dx [expr {$dx / 200.0}]
+        dict set unit $name dy [expr {$dy / 200.0}]
     }
 
-    # one n-well over each run of PMOS
-    set run {}
-    foreach d [concat $row [list [dict create type n]]] {
-        if {[dict get $d type] eq "p"} {
-            lappend run [dict get $d well]
-        } elseif {[llength $run]} {
-            set y1 [tcl::mathfunc::min {*}[lmap w $run {lindex $w 1}]]
-            set y2 [tcl::mathfunc::max {*}[lmap w $run {lindex $w 3}]]
-            rect nwell [lindex $run 0 0] $y1 [lindex $run end 2] $y2
-            set run {}
+    # placed coordinates
+    proc shift {name rect} {
+        lassign $rect x1 y1 x2 y2
+        set dx [get $name dx]
+        set dy [get $name dy]
+        if {[get $name flip]} {
+            lassign [get $name paint] px1 - px2
+            lassign [list [expr {$px1 + $px2 - $x2}] [expr {$px1 + $px2 - $x1}]] x1 x2
         }
+        list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }
+    proc rects {name layer} {
+        set layers [get $name layers]
+        if {![dict exists $layers $layer]} { return {} }
+        lmap r [dict get $layers $layer] { shift $name $r }
+    }
+    proc diff {name} { shift $name [get $name diff] }
+
+    # source and drain stripes from left to right, as x
+    proc stripes {name} {
+        set type [get $name type]
+        lsort -real [lmap r [rects $name ${type}diffc] { expr {([lindex $r 0] + [lindex $r 2]) / 2} }]
+    }
+    proc stripe {name index} { lindex [stripes $name] $index }
+
+    # gate contacts above (top) or below (bottom) the diffusion, as metal1 pads from the left
+    proc pads {name side} {
+        lassign [diff $name] x1 y1 x2 y2
+        set found {}
+        foreach r [rects $name polycont] {
+            lassign $r px1 py1 px2 py2
+            if {($side eq "top") == ($py1 > $y2)} {
+                lappend found [list [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] \
+                    [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]]
+            }
+        }
+        lsort -real -index 0 $found
+    }
+    proc pad {name side} { lindex [pads $name $side] 0 }
+    proc pad_x {name side} {
+        lassign [pad $name $side] x1 - x2
+        expr {($x1 + $x2) / 2}
+    }
+    proc pad_y {name side} {
+        lassign [pad $name $side] - y1 - y2
+        expr {($y1 + $y2) / 2}
     }
 
-    # pins: net, channel, x, y of the via on the device
-    set pins {}
-    foreach d $row {
-        lassign [dict get $d nets] source drain gate body
-        foreach {net stripe} [list $source [dict get $d source] $drain [dict get $d drain]] {
-            lassign $stripe px py
-            lappend pins [list $net up $px [expr {$py - 0.16}]]
-        }
-        if {[llength [dict get $d tap]]} {
-            lassign [dict get $d tap] px py
-            lappend pins [list $body up $px [expr {$py - 0.2}]]
-        }
-        lassign [dict get $d gate] px py
-        lappend pins [list $gate down $px -0.4]
-        rect metal1 [expr {$px - 0.145}] -0.56 [expr {$px + 0.145}] [expr {$py + 0.05}]
-    }
-    set crossing_x [dict create]
-    dict for {net name} $crossings {
-        set d [lindex $row [lsearch $names $name]]
-        set next [lindex $row [expr {[lsearch $names $name] + 1}]]
-        dict set crossing_x $net [grid [expr {([dict get $d right] + [dict get $next left]) / 2}]]
+    # Most of the wiring is drawn once for the left half, from the left devices, and again
+    # mirrored: m gives x on the side of the caller's s (1 left, -1 right).
+    proc m {x} {
+        upvar 1 s s
+        expr {$s * $x}
     }
 
-    # spans, with the crossings
-    set span [dict create]
-    proc widen {key x} {
-        global span
-        if {[dict exists $span $key]} {
-            lassign [dict get $span $key] lo hi
-            dict set span $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    # The generator contacts the fingers of a multi-finger device on alternate sides. A poly bar
+    # across the fingers on one side joins them, so that the gate is reached from the other.
+    proc join_fingers {name side} {
+        lassign [diff $name] x1 y1 x2 y2
+        if {$side eq "top"} {
+            rect poly $x1 [expr {$y2 + 0.11}] $x2 [expr {$y2 + 0.44}]
         } else {
-            dict set span $key [list $x $x]
+            rect poly $x1 [expr {$y1 - 0.44}] $x2 [expr {$y1 - 0.11}]
         }
     }
-    foreach pin $pins { widen [lrange $pin 0 1] [lindex $pin 2] }
-    dict for {net cx} $crossing_x {
-        widen [list $net up] $cx
-        widen [list $net down] $cx
-    }
-
-    # track places
-    proc track_ys {plan first direction} {
-        global track_width track_space power_width
-        set count [expr {[tcl::mathfunc::max {*}[lmap item $plan {
-            expr {[lindex $item 0] + ([lindex $item 1] eq "twist" ? [lindex $item 5] : 0)}
-        }]] + 1}]
-        set edge $first
-        set ys {}
-        for {set t 0} {$t < $count} {incr t} {
-            set power [llength [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $plan $t] power]]
-            set width [expr {$power ? $power_width : $track_width}]
-            lappend ys [expr {$edge + $direction * $width / 2}]
-            set edge [expr {$edge + $direction * ($width + $track_space)}]
-        }
-        return $ys
-    }
-
-    # extents of each item: lo and hi of each of its nets
-    proc plan_tracks {plan side ys} {
-        global span axis row_left row_right
-        set tracks {}
-        foreach item $plan {
-            lassign $item index kind
-            set nets [lrange $item 2 [expr {$kind in {twist split} ? 3 : 2}]]
-            set y [lindex $ys $index]
-            set extents {}
-            foreach net $nets { lappend extents {*}[dict get $span [list $net $side]] }
-            set lo [tcl::mathfunc::min {*}$extents]
-            set hi [tcl::mathfunc::max {*}$extents]
-            switch $kind {
-                power {
-                    lappend tracks [list power $nets [list $y] [list $row_left $row_right]]
-                }
-                single {
-                    lappend tracks [list single $nets [list $y] [list $lo $hi]]
-                }
-                shield {
-                    lassign [dict get $span [list [lindex $item 3] $side]] lo hi
-                    lappend tracks [list shield $nets [list $y] [list [expr {$lo - 0.4}] [expr {$hi + 0.4}]]]
-                }
-                split {
-                    set a [dict get $axis [lindex $item 4]]
-                    lassign [dict get $span [list [lindex $nets 0] $side]] llo lhi
-                    lassign [dict get $span [list [lindex $nets 1] $side]] rlo rhi
-                    set reach [expr {max($a - $llo, $rhi - $a)}]
-                    set inner [expr {min($a - $lhi, $rlo - $a)}]
-                    if {$inner < 0.4} { error "split pair $nets reaches its axis" }
-                    lappend tracks [list split $nets [list $y] \
-                        [list [expr {$a - $reach}] [expr {$a - $inner}] [expr {$a + $inner}] [expr {$a + $reach}]] $a]
-                }
-                twist {
-                    lassign [lrange $item 4 6] names gap shape
-                    set at [lsort -real [lmap name $names {dict get $axis $name}]]
-                    if {$shape eq "mirror"} {
-                        set a [lindex $at 0]
-                        set reach [expr {max($a - $lo, $hi - $a)}]
-                        set lo [expr {$a - $reach}]
-                        set hi [expr {$a + $reach}]
-                    }
-                    lappend tracks [list twist $nets [list $y [lindex $ys [expr {$index + $gap}]]] [list $lo $hi] $at]
-                }
-            }
-        }
-        return $tracks
-    }
-    set up_ys [track_ys $up_plan [expr {$rowtop + 0.8}] 1]
-    set down_ys [track_ys $down_plan -0.9 -1]
-    set up_tracks [plan_tracks $up_plan up $up_ys]
-    set down_tracks [plan_tracks $down_plan down $down_ys]
-
-    # the track of a net at x
-    proc track_y {tracks net x} {
-        global bridge
-        foreach track $tracks {
-            lassign $track kind nets ys extent a
-            set i [lsearch $nets $net]
-            if {$i < 0} { continue }
-            lassign $extent lo hi
-            if {$kind in {single power shield}} {
-                if {$x < $lo - 0.01 || $x > $hi + 0.01} { continue }
-                return [lindex $ys 0]
-            }
-            if {$kind eq "split"} {
-                return [lindex $ys 0]
-            }
-            if {$x < $lo - 0.01 || $x > $hi + 0.01} { continue }
-            set crossed 0
-            foreach at $a {
-                if {abs($x - $at) < $bridge + 0.2} { error "$net meets its twist at $x" }
-                if {$x > $at} { incr crossed }
-            }
-            return [lindex $ys [expr {($crossed + $i) % 2}]]
-        }
-        error "no track for $net at $x"
-    }
-
-    # draw the tracks
-    proc draw_tracks {tracks} {
-        global bridge ports
-        foreach track $tracks {
-            lassign $track kind nets ys extent a
-            set labels {}
-            switch $kind {
-                power {
-                    lassign $extent lo hi
-                    hline metal3 $lo $hi [lindex $ys 0] 0.3
-                    lappend labels [lindex $nets 0] $lo [lindex $ys 0]
-                }
-                single {
-                    lassign $extent lo hi
-                    hline metal3 $lo $hi [lindex $ys 0] 0.17
-                    lappend labels [lindex $nets 0] $lo [lindex $ys 0]
-                }
-                shield {
-                    lassign $extent lo hi
-                    hline metal3 $lo $hi [lindex $ys 0] 0.17
-                }
-                split {
-                    lassign $nets left right
-                    lassign $extent llo lhi rlo rhi
-                    hline metal3 $llo $lhi [lindex $ys 0] 0.17
-                    hline metal3 $rlo $rhi [lindex $ys 0] 0.17
-                    lappend labels $left $llo [lindex $ys 0] $right $rhi [lindex $ys 0]
-                }
-                twist {
-                    # at each axis the first net jogs on metal3 and the second bridges it on metal4
-                    lassign $nets first second
-                    lassign $extent lo hi
-                    set start $lo
-                    set y [lindex $ys 0]
-                    set other [lindex $ys 1]
-                    foreach at $a {
-                        hline metal3 $start $at $y 0.17
-                        vline metal3 $at $y $other 0.17
-                        lassign [list $other $y] y other
-                        set start $at
-                    }
-                    hline metal3 $start $hi $y 0.17
-                    set start $lo
-                    set y [lindex $ys 1]
-                    set other [lindex $ys 0]
-                    foreach at $a {
-                        set west [expr {$at - $bridge}]
-                        set east [expr {$at + $bridge}]
-                        hline metal3 $start $west $y 0.17
-                        via3 $west $y
-                        hline metal4 $west $east $y 0.165
-                        vline metal4 $east $y $other 0.165
-                        via3 $east $other
-                        lassign [list $other $y] y other
-                        set start $east
-                    }
-                    hline metal3 $start $hi $y 0.17
-                    lappend labels $first $lo [lindex $ys 0] $second $lo [lindex $ys 1]
-                }
-            }
-            foreach {net lx ly} $labels {
-                if {$net ni $ports} { continue }
-                square metal3 $lx $ly 0.17
-                label $net c metal3
-                port make [expr {[lsearch $ports $net] + 1}]
-            }
+    # Each gate contact that nothing reaches is still a piece of metal1, grown to its least area.
+    proc fill {name side} {
+        foreach r [pads $name $side] {
+            lassign $r x1 y1 x2 y2
+            if {$side eq "top"} { rect metal1 $x1 $y1 $x2 [expr {$y2 + 0.08}] } else { rect metal1 $x1 [expr {$y1 - 0.08}] $x2 $y2 }
         }
     }
-    draw_tracks $up_tracks
-    draw_tracks $down_tracks
-
-    # pins to their tracks
-    foreach pin $pins {
-        lassign $pin net side px py
-        set y [track_y [expr {$side eq "up" ? $up_tracks : $down_tracks}] $net $px]
-        via1 $px $py
-        stub $px $py $y
-        via2 $px $y
+    # a stripe's metal1 carried on from its end to y
+    proc stretch {name index y} {
+        upvar 1 s s
+        lassign [diff $name] - y1 - y2
+        vline metal1 [m [stripe $name $index]] [expr {$y > $y2 ? $y2 - 0.2 : $y1 + 0.2}] $y 0.115
+    }
+    # metal1 over two gate contacts and the space between them
+    proc join_pads {first first_side second second_side} {
+        upvar 1 s s
+        lassign [pad $first $first_side] ax1 ay1 ax2 ay2
+        lassign [pad $second $second_side] bx1 by1 bx2 by2
+        rect metal1 [m [expr {min($ax1, $bx1)}]] [expr {min($ay1, $by1)}] [m [expr {max($ax2, $bx2)}]] [expr {max($ay2, $by2)}]
+    }
+    proc stack {x y} {
+        via1 $x $y
+        via2 $x $y
+    }
+    # li to metal1 under a via on a stripe that the generator left without metal1
+    proc contact {x y} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 
-    # crossings of the row
-    dict for {net cx} $crossing_x {
-        set ys [list [track_y $up_tracks $net $cx]]
-        foreach track $down_tracks {
-            if {$net in [lindex $track 1]} { lappend ys [track_y [list $track] $net $cx] }
+    # devices
+    dict for {row devices} $rows {
+        lassign [dict get $row_edges $row] y bottom
+        foreach device $devices {
+            lassign $device name type width fingers side offset
+            make $name $type $width $fingers $side
+            place $name [expr {-$offset}] $y $bottom
         }
-        stub $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-        foreach y $ys { via2 $cx $y }
+    }
+    foreach name {MTa MTb M3 M4 MB2N MB1P} { join_fingers $name top }
+    foreach name {M7 M8 MB2P MB1N} { join_fingers $name bottom }
+    foreach {name side} {MTa bottom MTb bottom M3 bottom M4 bottom MB2N bottom M7 top M8 top
+        MB2P top MB1P bottom} {
+        fill $name $side
     }
 
-    # check in the full style, which holds the latch-up rules that sign-off applies, and write
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    puts "DRC errors: $errors"
-    writeall force $cell
+    # tap ring round the block, and the n-well of rows B and C with a tap down each side
+    set ring_box {-6.3 -2.2 6.3 20.3}
+    ring psub $ring_box
+    set vss_x [rail $ring_box right]
+    set vdd_x 5.42
+    rect nwell -5.81 6.9 5.81 15.6
+    foreach x [list -$vdd_x $vdd_x] {
+        rect nsubdiff [expr {$x - 0.205}] 7.3 [expr {$x + 0.205}] 15.2
+        foreach layer {nsubdiffcont mcon} { rect $layer [expr {$x - 0.085}] 7.5 [expr {$x + 0.085}] 15.0 }
+        rect li [expr {$x - 0.085}] 7.3 [expr {$x + 0.085}] 15.2
+        rect metal1 [expr {$x - 0.115}] 7.3 [expr {$x + 0.115}] 15.2
+    }
+
+    # Row A straps, from the bottom: vss, fn, tail, fp, vss. fp and fn rise on metal3 beside the
+    # pair to the precharge drains, each from the lower of their two straps, so that both cross
+    # the same straps.
+    lassign {0.3 0.9 1.5 2.1 2.7} a_vss a_fn a_tail a_fp a_top
+    set rise [expr {-[stripe M9 0]}]
+    lassign {7.85 8.35 8.85 9.35 9.85} b_ck b_vdd b_setb b_resetb b_top
+    foreach s {1 -1} {
+        foreach name {MTa MTa DA DA} index {0 2 0 1} {
+            via1 [m [stripe $name $index]] $a_vss
+            via1 [m [stripe $name $index]] $a_top
+        }
+        foreach x [list [stripe MTa 1] [stripe M1A 0] [stripe M2A 1]] { via1 [m $x] $a_tail }
+        via1 [m [stripe M1A 1]] $a_fp
+        via1 [m [stripe M2A 0]] $a_fn
+        via2 [m -$rise] [expr {$s > 0 ? $a_fp : $a_fn}]
+        vline metal3 [m -$rise] $a_fn $b_ck 0.15
+        stack [m -$rise] $b_ck
+    }
+    foreach y [list $a_vss $a_top] {
+        hline metal2 -$vss_x $vss_x $y 0.16
+        foreach x [list -$vss_x $vss_x] { via1 $x $y 1 }
+    }
+    hline metal2 [stripe MTa 1] [expr {-[stripe MTa 1]}] $a_tail 0.1
+    hline metal2 -$rise $rise $a_fp 0.07
+    hline metal2 -$rise $rise $a_fn 0.07
+
+    # Input pair gates below the row, inp above inn. The lines are as long as each other and
+    # both nets drop to the lower one, so that each crosses the other once at each end. A vss
+    # screen between the pair and inp gives both lines the same coupling to fp and fn, and the
+    # shield below inn and the widths of the two are set so that inp and inn carry the same
+    # wiring (within 0.03 fF). The dummies' gates tie to the screen at their contacts, which
+    # also keeps the tail's outer gate contacts off inp.
+    set in_p -0.8
+    set in_n -1.35
+    set screen -0.25
+    set shield -1.72
+    foreach s {1 -1} {
+        foreach name {M1A M2A} y [list $in_p $in_n] {
+            set x [m [pad_x $name bottom]]
+            vline metal1 $x [pad_y $name bottom] $in_n 0.115
+            via1 $x $y 1
+        }
+        via1 [m [pad_x DA bottom]] [pad_y DA bottom] 1
+    }
+    foreach y [list $in_p $in_n] { hline metal2 [pad_x M1A bottom] [expr {-[pad_x M1A bottom]}] $y 0.07 }
+    foreach y [list $shield $screen] half {0.1 0.07} {
+        hline metal2 -$vss_x $vss_x $y $half
+        foreach x [list -$vss_x $vss_x] { via1 $x $y 1 }
+    }
+
+    # A vss screen of metal1 over the top of the pair keeps the ck and ckb wiring above it off
+    # inp and inn. Without it ck and ckb reached inn about ten times as strongly as inp, because
+    # the buffer's output stage sits over M2A and M2B.
+    set cover [expr {[lindex [diff M1A] 3] + 0.27}]
+    hline metal1 [stripe DA 0] [expr {-[stripe DA 0]}] $cover 0.13
+    foreach s {1 -1} {
+        foreach index {0 1} { stretch DA $index $cover }
+    }
+
+    # Row A2: fp and fn on split straps, the buffer's vss down to row A on metal3. Its vss stripes
+    # carry no metal1, which took 0.3 fF off ck, so each is contacted at two heights.
+    set a2_f 4.6
+    set a2_vss 5.4
+    set a2_low 4.5
+    set a2_ck 4.95
+    set a2_s 5.8
+    foreach s {1 -1} {
+        foreach index {0 2} {
+            contact [m [stripe M3 $index]] $a2_f
+            via1 [m [stripe M3 $index]] $a2_f
+        }
+        hline metal2 [m -$rise] [m [stripe M3 2]] $a2_f 0.07
+        via2 [m -$rise] $a2_f
+    }
+    foreach y [list $a2_low $a2_vss] {
+        foreach index {0 2 4} {
+            contact [stripe MB2N $index] $y
+            stack [stripe MB2N $index] $y
+        }
+        hline metal3 [stripe MB2N 0] [stripe MB2N 4] $y 0.15
+    }
+    vline metal3 0 $a_top $a2_vss 0.15
+    via2 0 $a_top
+
+    # setb and resetb, each from its NMOS drain straight up to the SR stage on metal3. The other
+    # side's gates are reached through the link between the two gate contacts of each column.
+    # M3 and M4 carry no metal1 on their stripes, because setb's metal1 beside fp's set the kick
+    # that each decision leaves at the inputs (0.4 fF of 1.2 fF).
+    set link_y 6.8
+    set drop 1.17
+    set sr_y [expr {[lindex [dict get $row_edges C] 0] + 0.32}]
+    foreach s {1 -1} {
+        set own [expr {$s > 0 ? $b_setb : $b_resetb}]
+        contact [m [stripe M3 1]] $a2_s
+        stack [m [stripe M3 1]] $a2_s
+        vline metal3 [m [stripe M3 1]] $a2_s $sr_y 0.15
+        via2 [m [stripe M3 1]] $own
+
+        join_pads M3 top M5 bottom
+        set x [m [pad_x M5 bottom]]
+        via1 $x $link_y
+        hline metal2 $x [m -$drop] $link_y 0.07
+        via2 [m -$drop] $link_y
+        vline metal3 [m -$drop] $link_y $b_resetb 0.15
+        via2 [m -$drop] [expr {$s > 0 ? $b_resetb : $b_setb}]
+    }
+
+    # Row B straps, from the bottom: vdd, setb, resetb, vdd, each of setb and resetb as far from
+    # its vdd neighbour as the other, since 0.1 fF between them moved the offset by about 0.5 mV.
+    # Both cross-coupled drains reach the upper of setb and resetb. The output PMOS's vdd stripes
+    # carry no metal1, which took 1.3 fF off ck, and are contacted at two heights.
+    foreach s {1 -1} {
+        set own [expr {$s > 0 ? $b_setb : $b_resetb}]
+        stretch M5 0 $b_resetb
+        via1 [m [stripe M5 0]] $own
+        via1 [m [stripe M7 1]] $own
+        foreach x [list [stripe M5 1] [stripe M7 0] [stripe M7 2] [stripe M9 1]] { via1 [m $x] $b_vdd }
+        via1 [m [stripe M9 1]] $b_top
+    }
+    foreach index {0 2 4} {
+        foreach y [list $b_vdd $b_top] {
+            contact [stripe MB2P $index] $y
+            via1 [stripe MB2P $index] $y
+        }
+    }
+    hline metal2 [stripe M7 1] $drop $b_setb 0.07
+    hline metal2 -$drop [expr {-[stripe M7 1]}] $b_resetb 0.07
+    foreach y [list $b_vdd $b_top] {
+        hline metal2 -$vdd_x $vdd_x $y 0.16
+        foreach x [list -$vdd_x $vdd_x] { via1 $x $y 1 }
+    }
+
+    # ck: the tail's gates above the screen, the precharge gates below row B, and the buffer's
+    # drains between them on metal2
+    set ck_a [expr {$cover + 0.53}]
+    set ck_b [pad_y M7 bottom]
+    foreach s {1 -1} {
+        lassign [pad MTa top] x1 y1 x2
+        rect metal1 [m $x1] $y1 [m $x2] $ck_a
+        via1 [m [pad_x MTa top]] $ck_a 1
+        join_pads M9 bottom M7 bottom
+        via1 [m [pad_x M9 bottom]] $ck_b 1
+    }
+    hline metal2 [pad_x MTa top] [expr {-[pad_x MTa top]}] $ck_a 0.07
+    hline metal2 [pad_x M9 bottom] [expr {-[pad_x M9 bottom]}] $ck_b 0.07
+    foreach index {1 3} {
+        set x [stripe MB2N $index]
+        via1 $x $a2_ck
+        via1 $x $b_ck 1
+        vline metal2 $x $ck_a $b_ck 0.07
+    }
+
+    # ckb: the output stage's gates joined across the channel and fed down the axis
+    foreach rects [list [pads MB2N top] [pads MB2P bottom]] { rect metal1 {*}[bound $rects] }
+    vline metal1 0 [pad_y MB2N top] [pad_y MB2P bottom] 0.115
+    set ckb_y 6.7
+    stack 0 $ckb_y
+
+    # Row C straps: each side's outputs, vdd. Vias to metal3 near the top edge carry ckb, sb, rb,
+    # dout and doutb across the channel to row D.
+    set c_top [lindex [dict get $row_edges C] 0]
+    set c_via [expr {$c_top - 0.25}]
+    set c_out [expr {$c_top - 0.75}]
+    set c_vdd [expr {$c_top - 1.35}]
+    set d_bottom [lindex [dict get $row_edges D] 0]
+    set d_via [expr {$d_bottom + 0.25}]
+    set d_out [expr {$d_bottom + 0.75}]
+    set d_vss [expr {$d_bottom + 1.3}]
+    foreach s {1 -1} {
+        foreach x [list [stripe MB1P 0] [stripe MI1P 0] [stripe MUP 1]] { via1 [m $x] $c_vdd }
+        stretch MK1P 0 $c_vdd
+        via1 [m [stripe MK1P 0]] $c_vdd
+        stretch MK1P 1 $c_out
+        via1 [m [stripe MK1P 1]] $c_out
+        via1 [m [stripe MUP 0]] $c_out
+        hline metal2 [m [stripe MK1P 1]] [m [stripe MUP 0]] $c_out 0.07
+        foreach upper {MI1P MK1P} lower {MI1N MK1N} {
+            stack [m [stripe $upper 1]] $c_via
+            stack [m [stripe $lower 1]] $d_via
+            vline metal3 [m [stripe $upper 1]] $c_via $d_via 0.15
+        }
+    }
+    stack 0 $c_via
+    stack 0 $d_via
+    vline metal3 0 $ckb_y $d_via 0.15
+    hline metal2 -$vdd_x $vdd_x $c_vdd 0.16
+    foreach x [list -$vdd_x $vdd_x] { via1 $x $c_vdd 1 }
+
+    # Channel between rows C and D: gate contacts joined across it on metal1, and the lines that
+    # cross the axis on metal2, from the bottom: dout, sb, rb, doutb
+    set y_dout [expr {$c_top + 0.85}]
+    set y_sb [expr {$c_top + 1.27}]
+    set y_rb [expr {$c_top + 1.69}]
+    set y_doutb [expr {$c_top + 2.11}]
+    # clk through the buffer's input stage on the axis
+    set s 1
+    join_pads MB1P top MB1N bottom
+    set reach [expr {[stripe MK1P 0] - 0.45}]
+    foreach s {1 -1} {
+        join_pads MI1P top MI1N bottom
+        join_pads MK1P top MK1N bottom
+        join_pads MUP top MI1P top
+        stack [m [stripe M3 1]] $sr_y
+
+        # the gate of MDN, or of MDNB, down to the line that reaches it
+        lassign [pad MDN bottom] x1 y1 x2 y2
+        rect metal1 [m $x1] [expr {$y_sb - 0.13}] [m $x2] $y2
+        via1 [m [pad_x MDN bottom]] [expr {$s > 0 ? $y_rb : $y_sb}] 1
+
+        # the keeper's gates, out past the outer stripe
+        lassign [pad MK1P top] x1
+        set y [expr {$s > 0 ? $y_doutb : $y_dout}]
+        hline metal1 [m $x1] [m $reach] $y 0.13
+        via1 [m [expr {$reach + 0.05}]] $y 1
+    }
+    foreach {x1 x2 y} [list [stripe MI1P 1] [expr {-[pad_x MDN bottom]}] $y_sb \
+        [expr {-[stripe MI1P 1]}] [pad_x MDN bottom] $y_rb \
+        [stripe MK1P 1] [expr {-$reach - 0.05}] $y_dout \
+        [expr {-[stripe MK1P 1]}] [expr {$reach + 0.05}] $y_doutb] {
+        hline metal2 $x1 $x2 $y 0.07
+        via2 $x1 $y
+    }
+
+    # Row D straps: each side's outputs, vss
+    foreach s {1 -1} {
+        stretch MK1N 1 $d_out
+        via1 [m [stripe MK1N 1]] $d_out
+        via1 [m [stripe MDN 0]] $d_out
+        hline metal2 [m [stripe MK1N 1]] [m [stripe MDN 0]] $d_out 0.07
+        stretch MK1N 0 $d_vss
+        stretch MI1N 0 $d_vss
+        foreach x [list [stripe MB1N 0] [stripe MI1N 0] [stripe MDN 1] [stripe MK1N 0]] {
+            via1 [m $x] $d_vss
+        }
+    }
+    hline metal2 -$vss_x $vss_x $d_vss 0.16
+    foreach x [list -$vss_x $vss_x] { via1 $x $d_vss 1 }
+
+    # clk from above, through the buffer's input NMOS
+    set clk_x [pad_x MB1N top]
+    set clk_y [pad_y MB1N top]
+    via1 $clk_x $clk_y 1
+    vline metal2 $clk_x $clk_y [expr {$clk_y + 0.6}] 0.13
+
+    # ports, the inputs both left of the axis for the preamp's lines
+    label_port inp metal2 [expr {[pad_x M1A bottom] + 0.2}] $in_p
+    label_port inn metal2 [expr {[pad_x M1A bottom] + 1.0}] $in_n
+    label_port clk metal2 $clk_x [expr {$clk_y + 0.6}]
+    set out_x [expr {([stripe MK1P 1] + [stripe MUP 0]) / 2}]
+    label_port dout metal2 $out_x $c_out
+    label_port doutb metal2 [expr {-$out_x}] $c_out
+    label_port vdd metal2 $vdd_x $c_vdd
+    label_port vss metal2 $vss_x $d_vss
+
+    set errors [check_drc]
+    writeall force
     gds write $cell
-} message]} {
-    puts stderr "layout script failed: $message"
-    exit 2
-}
-if {$errors != 0} {
-    puts [drc listall why]
-    exit 1
-}
-exit 0
+} message]
+finish $failed $message
