@@ -255,7 +255,7 @@ set failed [catch {
     set in_p -0.8
     set in_n -1.35
     set screen -0.25
-    set shield -1.72
+    set shield -1.74
     foreach s {1 -1} {
         foreach name {M1A M2A} y [list $in_p $in_n] {
             set x [m [pad_x $name bottom]]
@@ -265,9 +265,14 @@ set failed [catch {
         via1 [m [pad_x DA bottom]] [pad_y DA bottom] 1
     }
     foreach y [list $in_p $in_n] { hline metal2 [pad_x M1A bottom] [expr {-[pad_x M1A bottom]}] $y 0.07 }
-    foreach y [list $shield $screen] half {0.1 0.07} {
+    foreach y [list $shield $screen] half {0.11 0.07} {
         hline metal2 -$vss_x $vss_x $y $half
         foreach x [list -$vss_x $vss_x] { via1 $x $y 1 }
+    }
+    # the screen also covers the tail's outer gate contacts, below the macro's line to inp
+    foreach s {1 -1} {
+        lassign [pad MTa bottom] x1 y1 x2 y2
+        rect metal2 [m [expr {$x1 - 0.05}]] [expr {$y1 - 0.13}] [m [expr {$x2 + 0.05}]] $screen
     }
 
     # A vss screen of metal1 over the top of the pair keeps the ck and ckb wiring above it off
@@ -388,6 +393,7 @@ set failed [catch {
     set d_via [expr {$d_bottom + 0.25}]
     set d_out [expr {$d_bottom + 0.75}]
     set d_vss [expr {$d_bottom + 1.3}]
+    set out_y [expr {[lindex $ring_box 3] - 0.1}]
     foreach s {1 -1} {
         foreach x [list [stripe MB1P 0] [stripe MI1P 0] [stripe MUP 1]] { via1 [m $x] $c_vdd }
         stretch MK1P 0 $c_vdd
@@ -401,6 +407,8 @@ set failed [catch {
             stack [m [stripe $lower 1]] $d_via
             vline metal3 [m [stripe $upper 1]] $c_via $d_via 0.15
         }
+        # dout and doutb on up to the top edge
+        vline metal3 [m [stripe MK1P 1]] $d_via $out_y 0.15
     }
     stack 0 $c_via
     stack 0 $d_via
@@ -458,6 +466,16 @@ set failed [catch {
     hline metal2 -$vss_x $vss_x $d_vss 0.16
     foreach x [list -$vss_x $vss_x] { via1 $x $d_vss 1 }
 
+    # supply rails on metal3 down each side, for the macro to tap anywhere along them
+    foreach x [list -$vss_x $vss_x] {
+        foreach y [list $a_vss $a_top $d_vss] { via2 $x $y }
+        vline metal3 $x $a_vss $d_vss 0.15
+    }
+    foreach x [list -$vdd_x $vdd_x] {
+        foreach y [list $b_vdd $b_top $c_vdd] { via2 $x $y }
+        vline metal3 $x $b_vdd $c_vdd 0.15
+    }
+
     # clk from above, through the buffer's input NMOS
     set clk_x [pad_x MB1N top]
     set clk_y [pad_y MB1N top]
@@ -468,11 +486,10 @@ set failed [catch {
     label_port inp metal2 [expr {[pad_x M1A bottom] + 0.2}] $in_p
     label_port inn metal2 [expr {[pad_x M1A bottom] + 1.0}] $in_n
     label_port clk metal2 $clk_x [expr {$clk_y + 0.6}]
-    set out_x [expr {([stripe MK1P 1] + [stripe MUP 0]) / 2}]
-    label_port dout metal2 $out_x $c_out
-    label_port doutb metal2 [expr {-$out_x}] $c_out
-    label_port vdd metal2 $vdd_x $c_vdd
-    label_port vss metal2 $vss_x $d_vss
+    label_port dout metal3 [stripe MK1P 1] $out_y
+    label_port doutb metal3 [expr {-[stripe MK1P 1]}] $out_y
+    label_port vdd metal3 $vdd_x [expr {($b_top + $c_vdd) / 2}]
+    label_port vss metal3 $vss_x [expr {$b_top - 0.3}]
 
     set errors [check_drc]
     writeall force
