@@ -92,13 +92,18 @@ set failed [catch {
     }
 
     # Placement, with the macro's lower left corner at the origin. The latch stands right of the
-    # preamp with its input tracks just above the preamp's output lines, the DAC above the preamp
-    # on its axis, and the termination and the bias left of it with a channel for the bias lines.
+    # preamp with its two input lines centred between the preamp's output lines, the DAC above the
+    # preamp on its axis, and the termination and the bias left of it with a channel for the bias
+    # lines.
     set channel 6.0
     lassign [dict get $blocks pudvane_bias bbox] x1 y1 x2 y2
     put pudvane_preamp [expr {1.8 + ($x2 - $x1) + $channel}] 1.2
     lassign [edges pudvane_preamp] pre_x1 pre_y1 pre_x2 pre_y2
-    put pudvane_latch [expr {$pre_x2 + 1.0}] [expr {[pin_y pudvane_preamp outp] + 1.0}]
+    lassign [dict get $blocks pudvane_latch bbox] - y1
+    lassign [dict get $blocks pudvane_latch labels inp] - - inp_y
+    lassign [dict get $blocks pudvane_latch labels inn] - - inn_y
+    set lift [expr {([pin_y pudvane_preamp outp] + [pin_y pudvane_preamp outn] - $inp_y - $inn_y) / 2}]
+    put pudvane_latch [expr {$pre_x2 + 1.0}] [expr {$y1 + $lift}]
     lassign [dict get $blocks pudvane_trimdac bbox] x1 y1 x2 y2
     set axis [dict get $blocks pudvane_preamp dx]
     put pudvane_trimdac [expr {$axis - ($x2 - $x1) / 2}] [expr {$pre_y2 + 3.0}]
@@ -119,13 +124,12 @@ set failed [catch {
     set vss_x [expr {$left + 1.2}]
     set vdd_x [expr {$right - 1.2}]
 
-    # preamp outputs to the latch inputs
-    # Both lines stay below the latch, because its clock-buffer tracks lie at the height of its
-    # input tracks and would couple the clock into one output only.
+    # Preamp outputs to the latch inputs. Each line enters the latch at its own height over the
+    # latch's vss screens and turns onto its input, both turns of one length.
     foreach out {outp outn} in {inp inn} {
         lassign [pin pudvane_preamp $out] - x y
         lassign [drop pudvane_latch $in] lx ly
-        m4 $x $y $lx $y $lx $ly
+        path metal4 0.165 $x $y $lx $y $lx $ly
     }
 
     # termination to the preamp inputs
@@ -219,19 +223,17 @@ set failed [catch {
     m3 $x $y [expr {$left + 0.15}] $y
     boundary_pin ibias metal3 [expr {$left + 0.3}] $y
 
-    # clock in below the latch, in metal3 under the output lines
+    # Clock in and decisions out above the latch on metal3, each turning right at its own height
+    # so that none crosses another
     lassign [pin pudvane_latch clk] - x y
-    set clock_y [expr {[pin_y pudvane_preamp outn] - 1.8}]
+    set clock_y [expr {$latch_y2 + 2.5}]
+    via2 $x $y
     m3 $x $y $x $clock_y [expr {$right - 0.15}] $clock_y
     boundary_pin clk metal3 [expr {$right - 0.3}] $clock_y
-
-    # decisions out above the latch
     foreach net {doutb dout} rise {1.0 4.0} {
-        lassign [drop pudvane_latch $net] x y
+        lassign [pin pudvane_latch $net] - x y
         set oy [expr {$latch_y2 + $rise}]
-        m4 $x $y $x $oy
-        via3 $x $oy
-        m3 $x $oy [expr {$right - 0.15}] $oy
+        m3 $x $y $x $oy [expr {$right - 0.15}] $oy
         boundary_pin $net metal3 [expr {$right - 0.3}] $oy
     }
 
@@ -250,13 +252,18 @@ set failed [catch {
     set vss_end [expr {$vdd_x - 1.5}]
     set vdd_end [expr {$vss_x + 1.5}]
 
-    # latch tracks, and the preamp's vdd trunks beside them
-    set y [pin_y pudvane_latch vss]
-    finger vss $y $vss_x $vss_end
-    tap [expr {$latch_x2 - 2.0}] $y
-    set y [pin_y pudvane_latch vdd]
-    finger vdd $y $vdd_end $vdd_x
-    tap [expr {$latch_x2 - 2.0}] $y
+    # The latch's supply rails, down both its sides, each taken by a finger across the macro;
+    # the vdd finger also meets the preamp's vdd trunks.
+    set middle [expr {($latch_x1 + $latch_x2) / 2}]
+    foreach net {vss vdd} {
+        lassign [pin pudvane_latch $net] - x y
+        if {$net eq "vss"} { finger vss $y $vss_x $vss_end } else { finger vdd $y $vdd_end $vdd_x }
+        foreach x [list $x [expr {2 * $middle - $x}]] {
+            foreach dy {-0.6 0 0.6} { via3 $x [expr {$y + $dy}] }
+            rect metal3 [expr {$x - 0.19}] [expr {$y - 0.76}] [expr {$x + 0.19}] [expr {$y + 0.76}]
+            rect metal4 [expr {$x - 0.3}] [expr {$y - 0.8}] [expr {$x + 0.3}] [expr {$y + 0.8}]
+        }
+    }
     set x [pin_x pudvane_preamp vdd]
     foreach x [list $x [expr {2 * $axis - $x}]] { via3 $x $y }
 
