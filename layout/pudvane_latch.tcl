@@ -7,7 +7,8 @@ set ports {vdd vss inp inn clk dout doutb}
 # Rows from the bottom, each mirrored about x = 0. A holds the input pair ABBA with a dummy and
 # half the tail beyond each end, A2 the NMOS cross-coupled pair about the clock buffer's output
 # NMOS, B the PMOS cross-coupled pair and the precharge about its output PMOS, C and D the SR
-# stage's PMOS and NMOS about the buffer's input stage. The dummies have gate, source and drain
+# stage's PMOS and NMOS about the buffer's input stage: from the axis out, the inverter on setb,
+# the second inverter, the output device and the keeper. The dummies have gate, source and drain
 # on vss, so LVS drops them.
 #
 # Each entry is name, type, finger width, fingers, a drawing option and the distance of the
@@ -21,7 +22,7 @@ set rows {
         {M2B n 3 1 botc -0.565} {M1B n 3 1 botc -1.595} {DB n 3 1 botc -2.625} {MTb n 3 2 {} -3.915}
     }
     A2 {
-        {MB2N n 1.5 4 bare_supply 0} {M3 n 2 2 bare 2.01} {M4 n 2 2 bare -2.01}
+        {MB2N n 0.75 4 bare_supply 0} {M3 n 2 2 bare 2.01} {M4 n 2 2 bare -2.01}
     }
     B {
         {MB2P p 3 4 bare_supply 0}
@@ -29,14 +30,14 @@ set rows {
         {M6 p 1 1 botc -1.77} {M10 p 3 1 botc -2.8} {M8 p 2 2 turned -4.09}
     }
     C {
-        {MB1P p 3 2 {} 0}
-        {MI1P p 2 1 topc 1.29} {MUP p 1.5 1 topc 2.32} {MK1P p 0.42 1 topc 3.35}
-        {MI2P p 2 1 topc -1.29} {MUPB p 1.5 1 topc -2.32} {MK2P p 0.42 1 topc -3.35}
+        {MB1P p 1.5 2 {} 0}
+        {MI1P p 2 1 topc 1.29} {MJ1P p 2 1 topc 2.45} {MUP p 3 1 topc 3.48} {MK1P p 0.42 1 topc 4.51}
+        {MI2P p 2 1 topc -1.29} {MJ2P p 2 1 topc -2.45} {MUPB p 3 1 topc -3.48} {MK2P p 0.42 1 topc -4.51}
     }
     D {
         {MB1N n 1.5 2 {} 0}
-        {MI1N n 1 1 botc 1.29} {MDN n 2 1 botc 2.32} {MK1N n 0.42 1 botc 3.35}
-        {MI2N n 1 1 botc -1.29} {MDNB n 2 1 botc -2.32} {MK2N n 0.42 1 botc -3.35}
+        {MI1N n 1 1 botc 1.29} {MJ1N n 1 1 botc 2.45} {MDN n 2 1 botc 3.48} {MK1N n 0.42 1 botc 4.51}
+        {MI2N n 1 1 botc -1.29} {MJ2N n 1 1 botc -2.45} {MDNB n 2 1 botc -3.48} {MK2N n 0.42 1 botc -4.51}
     }
 }
 
@@ -285,11 +286,10 @@ set failed [catch {
     }
 
     # Row A2: fp and fn on split straps, the buffer's vss down to row A on metal3. Its vss stripes
-    # carry no metal1, which took 0.3 fF off ck, so each is contacted at two heights.
+    # carry no metal1, which took 0.3 fF off ck, and are contacted halfway up.
     set a2_f 4.6
-    set a2_vss 5.4
-    set a2_low 4.5
-    set a2_ck 4.95
+    set a2_vss 4.575
+    set a2_ck 4.575
     set a2_s 5.8
     foreach s {1 -1} {
         foreach index {0 2} {
@@ -299,13 +299,11 @@ set failed [catch {
         hline metal2 [m -$rise] [m [stripe M3 2]] $a2_f 0.07
         via2 [m -$rise] $a2_f
     }
-    foreach y [list $a2_low $a2_vss] {
-        foreach index {0 2 4} {
-            contact [stripe MB2N $index] $y
-            stack [stripe MB2N $index] $y
-        }
-        hline metal3 [stripe MB2N 0] [stripe MB2N 4] $y 0.15
+    foreach index {0 2 4} {
+        contact [stripe MB2N $index] $a2_vss
+        stack [stripe MB2N $index] $a2_vss
     }
+    hline metal3 [stripe MB2N 0] [stripe MB2N 4] $a2_vss 0.15
     vline metal3 0 $a_top $a2_vss 0.15
     via2 0 $a_top
 
@@ -383,8 +381,9 @@ set failed [catch {
     set ckb_y 6.7
     stack 0 $ckb_y
 
-    # Row C straps: each side's outputs, vdd. Vias to metal3 near the top edge carry ckb, sb, rb,
-    # dout and doutb across the channel to row D.
+    # Row C straps: each side's outputs, vdd. Vias to metal3 near the top edge carry ckb, set,
+    # setd, dout and their partners across the channel to row D. The second inverter's drain is
+    # its outer stripe, clear of setb's metal3 where that ends beside it.
     set c_top [lindex [dict get $row_edges C] 0]
     set c_via [expr {$c_top - 0.25}]
     set c_out [expr {$c_top - 0.75}]
@@ -395,17 +394,17 @@ set failed [catch {
     set d_vss [expr {$d_bottom + 1.3}]
     set out_y [expr {[lindex $ring_box 3] - 0.1}]
     foreach s {1 -1} {
-        foreach x [list [stripe MB1P 0] [stripe MI1P 0] [stripe MUP 1]] { via1 [m $x] $c_vdd }
+        foreach x [list [stripe MB1P 0] [stripe MI1P 0] [stripe MJ1P 1] [stripe MUP 1]] { via1 [m $x] $c_vdd }
         stretch MK1P 0 $c_vdd
         via1 [m [stripe MK1P 0]] $c_vdd
         stretch MK1P 1 $c_out
         via1 [m [stripe MK1P 1]] $c_out
         via1 [m [stripe MUP 0]] $c_out
         hline metal2 [m [stripe MK1P 1]] [m [stripe MUP 0]] $c_out 0.07
-        foreach upper {MI1P MK1P} lower {MI1N MK1N} {
-            stack [m [stripe $upper 1]] $c_via
-            stack [m [stripe $lower 1]] $d_via
-            vline metal3 [m [stripe $upper 1]] $c_via $d_via 0.15
+        foreach upper {MI1P MJ1P MK1P} lower {MI1N MJ1N MK1N} index {1 0 1} {
+            stack [m [stripe $upper $index]] $c_via
+            stack [m [stripe $lower $index]] $d_via
+            vline metal3 [m [stripe $upper $index]] $c_via $d_via 0.15
         }
         # dout and doutb on up to the top edge
         vline metal3 [m [stripe MK1P 1]] $d_via $out_y 0.15
@@ -417,36 +416,54 @@ set failed [catch {
     foreach x [list -$vdd_x $vdd_x] { via1 $x $c_vdd 1 }
 
     # Channel between rows C and D: gate contacts joined across it on metal1, and the lines that
-    # cross the axis on metal2, from the bottom: dout, sb, rb, doutb
-    set y_dout [expr {$c_top + 0.85}]
-    set y_sb [expr {$c_top + 1.27}]
-    set y_rb [expr {$c_top + 1.69}]
-    set y_doutb [expr {$c_top + 2.11}]
+    # cross the axis on metal2, from the bottom: dout, set, reset, doutb. The lines sit at the
+    # height where dout and doutb carry the same wiring, since row D's gate contacts lie closer
+    # to the top line than row C's to the bottom one.
+    set y_dout [expr {$c_top + 0.92}]
+    set y_set [expr {$y_dout + 0.42}]
+    set y_reset [expr {$y_dout + 0.84}]
+    set y_doutb [expr {$y_dout + 1.26}]
     # clk through the buffer's input stage on the axis
     set s 1
     join_pads MB1P top MB1N bottom
-    set reach [expr {[stripe MK1P 0] - 0.45}]
+    set reach [expr {([lindex [pad MK1P top] 2] + [lindex [pad MUP top] 0]) / 2}]
     foreach s {1 -1} {
         join_pads MI1P top MI1N bottom
+        join_pads MJ1P top MJ1N bottom
         join_pads MK1P top MK1N bottom
-        join_pads MUP top MI1P top
+
+        # setb onto the first inverter's gates
         stack [m [stripe M3 1]] $sr_y
+        lassign [pad MI1P top] x1 y1 x2 y2
+        rect metal1 [m [stripe M3 1]] $y1 [m $x2] $y2
+
+        # setd across to the gate of MUP, or of MUPB, on metal3 below dout's line. Its metal3 is
+        # widened to the vias' pads down to c_via, which would otherwise leave a notch between them.
+        set x [m [pad_x MUP top]]
+        stack $x $sr_y
+        hline metal3 $x [m [stripe MJ1P 0]] $sr_y 0.15
+        vline metal3 [m [stripe MJ1P 0]] $c_via $sr_y 0.17
 
         # the gate of MDN, or of MDNB, down to the line that reaches it
         lassign [pad MDN bottom] x1 y1 x2 y2
-        rect metal1 [m $x1] [expr {$y_sb - 0.13}] [m $x2] $y2
-        via1 [m [pad_x MDN bottom]] [expr {$s > 0 ? $y_rb : $y_sb}] 1
+        rect metal1 [m $x1] [expr {$y_set - 0.13}] [m $x2] $y2
+        via1 [m [pad_x MDN bottom]] [expr {$s > 0 ? $y_reset : $y_set}] 1
 
-        # the keeper's gates, out past the outer stripe
-        lassign [pad MK1P top] x1
+        # set, or reset, out to the second inverter's gates as well
+        set y [expr {$s > 0 ? $y_set : $y_reset}]
+        hline metal2 [m [pad_x MJ1P top]] [m [stripe MI1P 1]] $y 0.07
+        via1 [m [pad_x MJ1P top]] $y 1
+
+        # the keeper's gates, in between the keeper and the output device
+        lassign [pad MK1P top] - - x2
         set y [expr {$s > 0 ? $y_doutb : $y_dout}]
-        hline metal1 [m $x1] [m $reach] $y 0.13
-        via1 [m [expr {$reach + 0.05}]] $y 1
+        hline metal1 [m $x2] [m $reach] $y 0.13
+        via1 [m $reach] $y 1
     }
-    foreach {x1 x2 y} [list [stripe MI1P 1] [expr {-[pad_x MDN bottom]}] $y_sb \
-        [expr {-[stripe MI1P 1]}] [pad_x MDN bottom] $y_rb \
-        [stripe MK1P 1] [expr {-$reach - 0.05}] $y_dout \
-        [expr {-[stripe MK1P 1]}] [expr {$reach + 0.05}] $y_doutb] {
+    foreach {x1 x2 y} [list [stripe MI1P 1] [expr {-[pad_x MDN bottom]}] $y_set \
+        [expr {-[stripe MI1P 1]}] [pad_x MDN bottom] $y_reset \
+        [stripe MK1P 1] [expr {-$reach}] $y_dout \
+        [expr {-[stripe MK1P 1]}] $reach $y_doutb] {
         hline metal2 $x1 $x2 $y 0.07
         via2 $x1 $y
     }
@@ -459,7 +476,8 @@ set failed [catch {
         hline metal2 [m [stripe MK1N 1]] [m [stripe MDN 0]] $d_out 0.07
         stretch MK1N 0 $d_vss
         stretch MI1N 0 $d_vss
-        foreach x [list [stripe MB1N 0] [stripe MI1N 0] [stripe MDN 1] [stripe MK1N 0]] {
+        stretch MJ1N 1 $d_vss
+        foreach x [list [stripe MB1N 0] [stripe MI1N 0] [stripe MJ1N 1] [stripe MDN 1] [stripe MK1N 0]] {
             via1 [m $x] $d_vss
         }
     }
