@@ -86,7 +86,7 @@ wiring: layout
 	scripts/record.sh $(RECORDS)/wiring.txt signoff extract signoff/preamp.toml pudvane_preamp
 	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_preamp.spice outp outn gp gn tail inp inn boost
 	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/latch.toml pudvane_latch
-	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_latch.spice ck ckb tail setb resetb fp fn sb rb dout doutb inp inn
+	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/wiring_caps.py build/extracted/pudvane_latch.spice ck ckb tail setb resetb fp fn set reset setd resetd dout doutb inp inn
 	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/slicer.toml pudvane_rxterm pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
 	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/top_wiring.py build/extracted
 
