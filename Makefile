@@ -100,6 +100,7 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/phases
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/phases_500m
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --schematic -j $(JOBS) --out build/records/phases_schematic
+	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --at overdrive=1m -j $(JOBS) --out build/records/phases_1mv
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/kick
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/kick_500m
 
