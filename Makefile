@@ -125,12 +125,15 @@ prbs-rates: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	-scripts/record.sh $(RECORDS)/prbs_rates.txt signoff sim records/macro.toml prbs_500m_eye prbs_750m prbs_1g --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/records/prbs_rates
 
-# the latch's threshold and hysteresis from a slow ramp, extracted and schematic, and extracted at 1 GHz
+# the latch's threshold and hysteresis from a slow ramp, extracted and schematic, and extracted at 1 GHz,
+# then its own offset over 20 mismatch samples from a wider ramp
 latch-ramp: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --out build/records/ramp
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --schematic --out build/records/ramp_schematic
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --at period=1n -j $(JOBS) --out build/records/ramp_1g
+	-scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt --at span=24m --samples 20 -j $(JOBS) --out build/records/ramp_mismatch
+	scripts/record.sh -a $(RECORDS)/latch_ramp.txt python3 -m pudvane.spread --latch build/records/ramp_mismatch
 
 # The table names the preamp's devices as the schematic does, so its trim run is of the schematic.
 offset-table: $(VENV)/ready layout

@@ -20,10 +20,12 @@ Xfe vdd vss padp padn ibias vss vss vss vss vss vss vdd fedout fedoutb pudvane_s
 Vck ckin 0 pulse({vdd} 0 {period/2 - 50p} 50p 50p {period/2 - 50p} {period})
 Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
-* differential input from -6 mV to +6 mV over 80 ns and back over 80 ns, 0.3 mV per clock,
-* behind the preamp's output impedance as in latch_tcq
+* differential input from -span to +span over 80 ns and back over 80 ns, 0.3 mV per clock at
+* 500 MHz for the default 6 mV, behind the preamp's output impedance as in latch_tcq
+* A span of 24 mV holds the latch's own offset under mismatch, at 1.2 mV per clock.
 .param vcm={vdd-0.6}
-Vdm dm 0 pwl(0 -6m 2n -6m 82n 6m 162n -6m)
+.param span=6m
+Vdm dm 0 pwl(0 {-span} 2n {-span} 82n {span} 162n {-span})
 Esp sp 0 vol='vcm + v(dm)/2'
 Esn sn 0 vol='vcm - v(dm)/2'
 Rsp sp inp 5k

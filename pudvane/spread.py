@@ -1,4 +1,5 @@
-"""Offset spread against the trim span, from recorded mismatch runs of the trim and psrr benches."""
+"""Offset spread from recorded mismatch runs: the slicer's against the trim span (trim and psrr
+benches), or the latch's own (latch_ramp)."""
 
 import argparse
 import math
@@ -10,14 +11,17 @@ from pudvane import spice
 TRIM = ("offset_untrimmed_mv", "offset_trimmed_mv", "span_mv", "step_mv")
 
 
-def sample_figures(run, bench, names):
-    """Figures of every mismatch sample of one bench in a signoff --out folder, one dict a sample."""
+def sample_figures(run, bench, names, log_name="command.log"):
+    """Figures of every mismatch sample of one bench in a signoff --out folder, one dict a sample.
+
+    A command bench prints into command.log, and a deck's post script into post.log.
+    """
     folders = sorted((run / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(folders) < 2:
         raise ValueError(f"{run} holds {len(folders)} mismatch samples of {bench}")
     samples = []
     for folder in folders:
-        log = folder / "command.log"
+        log = folder / log_name
         if not log.is_file():
             raise ValueError(f"{log} is missing")
         found = spice.values(log.read_text())
@@ -49,11 +53,27 @@ def summary(trim, psrr):
     }
 
 
+def latch_summary(ramps):
+    """Mean and sigma of the latch's own offset, and its largest magnitude, over the ramp samples."""
+    offsets = [sample["offset_mv"] for sample in ramps]
+    mean = sum(offsets) / len(offsets)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+    return {"samples": len(offsets), "offset_mean_mv": mean, "offset_sigma_mv": sigma,
+            "offset_largest_mv": max(abs(value) for value in offsets)}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", type=Path, help="signoff --out folders, one a corner")
+    parser.add_argument("--latch", action="store_true", help="the latch's own offset from latch_ramp runs")
+    options = parser.parse_args()
+    if options.latch:
+        for run in options.runs:
+            result = latch_summary(sample_figures(run, "latch_ramp", ("offset_mv",), "post.log"))
+            print(f"{run.name}: " + ", ".join(f"{name}={value:.4g}" for name, value in result.items()))
+        return 0
     failed = False
-    for run in parser.parse_args().runs:
+    for run in options.runs:
         result = summary(sample_figures(run, "trim", TRIM), sample_figures(run, "psrr", ("psrr_db",)))
         print(f"{run.name}: " + ", ".join(f"{name}={value:.4g}" if isinstance(value, float) else f"{name}={value}"
                                          for name, value in result.items()))

@@ -53,3 +53,21 @@ def test_one_sample_is_not_a_spread(tmp_path):
     write_sample(tmp_path, "psrr", 1, "psrr_db = 40\n")
     with pytest.raises(ValueError, match="1 mismatch samples"):
         spread.sample_figures(tmp_path, "psrr", ("psrr_db",))
+
+
+def test_latch_offset_mean_and_sigma():
+    result = spread.latch_summary([{"offset_mv": 2.0}, {"offset_mv": -4.0}, {"offset_mv": 5.0}])
+    assert result["offset_mean_mv"] == pytest.approx(1.0)
+    assert result["offset_sigma_mv"] == pytest.approx(((1 + 25 + 16) / 2) ** 0.5)
+    assert result["offset_largest_mv"] == 5.0
+
+
+def test_latch_offsets_read_from_the_post_log(tmp_path):
+    for index, offset in ((1, "1.5"), (2, "-2.5")):
+        folder = tmp_path / "spec" / "latch_ramp" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"threshold_up_mv = 1\noffset_mv = {offset}\n")
+    samples = spread.sample_figures(tmp_path, "latch_ramp", ("offset_mv",), "post.log")
+    assert [sample["offset_mv"] for sample in samples] == [1.5, -2.5]
+    with pytest.raises(ValueError, match="command.log is missing"):
+        spread.sample_figures(tmp_path, "latch_ramp", ("offset_mv",))

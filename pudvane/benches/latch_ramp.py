@@ -41,7 +41,9 @@ def main():
     edges = edges[edges + settle < time[-1]]
     inputs = waves.sample(time, run["vin"], edges)
     decisions = waves.sample(time, run["dout"], edges + settle) > vdd / 2
-    up, down = thresholds(edges, inputs, decisions, 82e-9)
+    # the ramp turns where the input peaks
+    turn = time[np.argmax(run["vin"])]
+    up, down = thresholds(edges, inputs, decisions, turn)
     print(f"threshold_up_mv = {1e3 * up:.6g}")
     print(f"threshold_down_mv = {1e3 * down:.6g}")
     print(f"offset_mv = {1e3 * (up + down) / 2:.6g}")
