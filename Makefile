@@ -132,7 +132,7 @@ latch-ramp: $(VENV)/ready layout
 	scripts/record.sh $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --out build/records/ramp
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --schematic --out build/records/ramp_schematic
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt,ss_cold,ff_hot --at period=1n -j $(JOBS) --out build/records/ramp_1g
-	-scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt --at span=24m --samples 20 -j $(JOBS) --out build/records/ramp_mismatch
+	-scripts/record.sh -a $(RECORDS)/latch_ramp.txt signoff sim signoff/latch.toml latch_ramp --corner tt --at span=40m --samples 20 -j $(JOBS) --out build/records/ramp_mismatch
 	scripts/record.sh -a $(RECORDS)/latch_ramp.txt python3 -m pudvane.spread --latch build/records/ramp_mismatch
 
 # The table names the preamp's devices as the schematic does, so its trim run is of the schematic.

@@ -22,7 +22,7 @@ Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * differential input from -span to +span over 80 ns and back over 80 ns, 0.3 mV per clock at
 * 500 MHz for the default 6 mV, behind the preamp's output impedance as in latch_tcq
-* A span of 24 mV holds the latch's own offset under mismatch, at 1.2 mV per clock.
+* A span of 40 mV holds the latch's own offset under mismatch, at 2 mV per clock.
 .param vcm={vdd-0.6}
 .param span=6m
 Vdm dm 0 pwl(0 {-span} 2n {-span} 82n {span} 162n {-span})
