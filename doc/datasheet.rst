@@ -77,7 +77,7 @@ It drives the macro's dac_code[4:0] pins.
 Macro
 -----
 
-The macro is 165.1 by 245.8 um. Its signal runs from the pads at the left edge to the
+The macro is 118.3 by 245.8 um. Its signal runs from the pads at the left edge to the
 decisions at the right edge, with the trim code and test_en entering at the top.
 
 .. figure:: plots/layout_slicer.png
@@ -110,14 +110,10 @@ decisions at the right edge, with the trim code and test_en entering at the top.
      - top
      - metal3
      - (100.2, 245.5)
-   * - clk
+   * - doutb, clk, dout
      - right
      - metal3
-     - (164.8, 89.0)
-   * - doutb, dout
-     - right
-     - metal3
-     - (164.8, 110.9), (164.8, 113.9)
+     - (118.0, 114.4), (118.0, 115.9), (118.0, 117.4)
    * - vss
      - left
      - metal4
@@ -125,7 +121,7 @@ decisions at the right edge, with the trim code and test_en entering at the top.
    * - vdd
      - right
      - metal4
-     - spine from x 163.3 to 164.5 um, full height
+     - spine from x 116.5 to 117.7 um, full height
 
 Place the macro with its left edge toward the pads and keep padp and padn short and
 alike, since they carry the 10 mV input. The self-test logic sits above the top edge and

@@ -70,7 +70,27 @@ Every device has l = 0.15 um. Widths are in um. The schematic gives each device
 as one instance with nf = 1. The layout draws the wide ones with several fingers
 or as several devices, which LVS merges.
 
-@@SIZES@@
+==========================  ====  =====  =====================================================================
+Devices                     Type  W      Reason
+==========================  ====  =====  =====================================================================
+XMB1N                       n     3      first buffer stage, evaluating edge
+XMB1P                       p     3      first buffer stage, precharge edge, 6 um at the clk pin in all
+XMB2N                       n     3      precharge edge, slowed a little for evaluation time at 1 GHz
+XMB2P                       p     12     drives the tail, the precharge gates and the ck wiring
+XMT                         n     12     tail, as wide as both sides of the pair
+XM1A, XM1B, XM2A, XM2B      n     3      input pair, 6/0.15 a side in two devices for a common-centroid layout
+XM3, XM4                    n     4      cross-coupled NMOS, regenerates against the setb and resetb wiring
+XM5, XM6                    p     1      cross-coupled PMOS, restores the losing output
+XM7, XM8                    p     4      precharge of setb and resetb within 0.4 ns at ss_cold
+XM9, XM10                   p     3      precharge of fp and fn, see "Failures met"
+XMI1N, XMI2N                n     1      first output inverters, the only load on setb and resetb
+XMI1P, XMI2P                p     2      first output inverters, rising edge in the delay path
+XMJ1N, XMJ2N                n     1      second output inverters, make setd and resetd
+XMJ1P, XMJ2P                p     2      second output inverters
+XMUP, XMUPB                 p     3      pull-ups of dout and doutb, drive a flip-flop and 10 fF of wire
+XMDN, XMDNB                 n     2      pull-downs of dout and doutb
+XMK1N, XMK1P, XMK2N, XMK2P  n, p  0.42   keeper, minimum size so that it barely fights a new decision
+==========================  ====  =====  =====================================================================
 
 The schematic has no estimated wire loads. The drawn block brings its own, and
 LVS compares the layout with the schematic as it is simulated.
@@ -78,7 +98,47 @@ LVS compares the layout with the schematic as it is simulated.
 Layout
 ------
 
-@@LAYOUT@@
+The latch is 13.67 um by 23.57 um (322 um2), drawn by a Magic script that needs
+nothing but the PDK::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pudvane_latch.tcl
+
+It writes ``build/layout/pudvane_latch.mag`` with one subcell a device and
+``build/layout/pudvane_latch.gds``, from the drawing primitives that every block
+script shares. The script ends with exit status 1 when Magic's DRC count is not
+zero, and 2 on a script error.
+
+Five rows of the kit's generator devices stand one above the other, each
+mirrored about the vertical axis. From the bottom:
+
+=====  ==========================================================================
+Row    Contents
+=====  ==========================================================================
+A      input pair ABBA (M2A, M1A about the axis), a dummy and half the tail
+       beyond each end
+A2     cross-coupled NMOS M3, M4 about the clock buffer's output NMOS
+B      cross-coupled PMOS, the four precharge PMOS and the buffer's output PMOS
+       on the axis
+C, D   output stage PMOS and NMOS, from the axis out: the buffer's input stage,
+       the inverter on setb, the second inverter, the output device and the
+       keeper
+=====  ==========================================================================
+
+Most of the wiring is drawn once for the left half and again mirrored, so every
+paired net (inp and inn, fp and fn, setb and resetb, set and reset, setd and
+resetd, dout and doutb) carries the same capacitance to within 0.05 fF. inp
+and inn run below row A between vss screens, which keep ck, ckb, setb and
+resetb off them. The supply rails run on metal3 down both sides of the block,
+where the macro taps them.
+
+``signoff extract signoff/latch.toml pudvane_latch`` writes the extracted
+netlist in a few seconds. The nets that set the delay carry, summed over every
+capacitor on the net (record of ``make wiring``):
+
+@@WIRING@@
+
+The old single-row layout carried 17.6 fF on ck, 16.8 fF on setb and resetb and
+16.2 fF on the tail, which nearly doubled its delay against the schematic.
 
 .. image:: plots/layout_latch.png
 
@@ -135,7 +195,69 @@ the input moved away from the last decision.
 Results
 -------
 
-@@RESULTS@@
+``signoff run signoff/latch.toml`` ends in SIGNOFF PASS: zero DRC errors in
+Magic and KLayout, LVS with 33 devices and 7 ports matching, and the tcq row met
+at every corner on the extracted layout. The figures below come from the record
+of ``make tcq-ss-cold`` at commit 4de5444 (the latch extracted unless the column
+says schematic). The old latch's figures come from its own record
+(``doc/records/latch_before.txt``), which ran the same benches on the latch of
+commit 5e034cd.
+
+==========================  ========  ========  ========  ===========  ============
+Figure                      tt        ss_cold   ff_hot    aim          old latch
+==========================  ========  ========  ========  ===========  ============
+tcq, 10 mV, 500 MHz         0.366 ns  0.549 ns  0.287 ns  0.7 ns       0.568, 0.888,
+                                                                       0.445 ns
+tcq, schematic              0.261 ns  0.390 ns  0.207 ns
+decision, 30 mV, 1 GHz      0.169 ns  0.239 ns  0.141 ns  0.4 ns       never at tt
+                                                                       and ss_cold
+precharge, 1 GHz            0.273 ns  0.391 ns  0.225 ns  0.4 ns       0.55, 0.77,
+                                                                       0.46 ns
+                                                                       (500 MHz)
+still lacking at the edge   1.4 mV    1.5 mV    2.4 mV    50 mV        72, 690,
+                                                                       16 mV
+kick, 1 GHz                 -5.0 mV   -5.9 mV   -4.6 mV   old at       -6.8, -10.4,
+                                                          500 MHz      -5.5 mV
+                                                                       (500 MHz)
+kick, 500 MHz               -5.4 mV   -9.2 mV   -4.5 mV
+power, 500 MHz              325 uW    252 uW    427 uW                 352, 275,
+                                                                       459 uW
+==========================  ========  ========  ========  ===========  ============
+
+At ss, 105 C, 1.62 V the delay is 0.553 ns. The latch's power is its own supply's
+over four decisions at 500 MHz, each toggling both outputs, the worst data pattern.
+At 1 GHz it doubles, and the whole macro draws 1.78 mW at tt at 1 Gb/s (the
+sign-off run of ``signoff/slicer.toml``).
+
+The precharge at ss_cold keeps 9 ps under its 0.4 ns aim, because the falling
+edge of ``ck`` is slowed on purpose. The kick at 1 GHz is smaller than at
+500 MHz at every corner. The bench does not show why.
+
+Glitches
+~~~~~~~~
+
+A decision that repeats the last one leaves the outputs still, apart from a
+short dip. As ``setb`` and ``resetb`` fall together at the start of an
+evaluation, the losing side can dip far enough to trip its inverter before the
+regeneration pulls it back, and the pull-down that it drives briefly pulls on the
+output that holds. With 30 mV at the input, dout or doutb dips by 46, 33 and
+61 mV at tt, ss_cold and ff_hot. With 1 mV it dips by 50 mV at tt and 478 mV at
+ff_hot, and at ss_cold, where 1 mV at 1 GHz lies inside the band that the latch
+cannot resolve within one high phase (below), the output is half driven and
+moves by 706 mV. Every dip is over about 0.3 ns after the clock edge, long
+before the next edge or the self-test logic's sample. A lower trip point of the
+first inverters halves the dip at ff_hot but cost 56 ps at ss_cold on the
+schematic, so it was not taken.
+
+Threshold and hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+@@RAMP@@
+
+Mismatch
+~~~~~~~~
+
+@@MISMATCH@@
 
 Failures met
 ------------

@@ -22,23 +22,22 @@ and a 6 um channel between this column and the preamp carries the bias lines up 
 metal3. The preamp keeps the arrangement of the drawn core, with its gate network at the
 top. The trim DAC stands above it on the same vertical axis, so that its gp and gn buses
 drop straight onto the preamp's gate-node trunks. The latch stands right of the preamp,
-1 um from its edge, with its input tracks just above the preamp's output lines.
+1 um from its edge, with its two input lines centred between the preamp's output lines.
 
 The blocks use metal3 and below, so the top level wires on metal4 over them and uses
 metal3 only in the free space between them. A net reaches a block's port through a via
-stack at the port's label. The outputs run under the latch rather than at the height of
-its input tracks, because the latch's clock-buffer tracks lie at that height, and a line
-over them would couple ``ckb`` into one output only (about 0.4 fF by hand estimate, several
-millivolts at the latch input, not simulated). For the same reason the clock comes in on metal3 below the
-latch. The inp line runs past its own trunk to the inn trunk, so that both lines have the
-same length over the same layers.
+stack at the port's label. Each preamp output enters the latch at its own height over the
+latch's vss screens and turns onto its input, and both turns are of one length, so that the
+two lines have the same length over the same layers. The clock comes in and the decisions
+leave above the latch on metal3, each turning right at its own height so that none crosses
+another, and away from the latch's inputs.
 
 The supplies are two metal4 combs. The vss spine runs up the left edge and the vdd spine
 up the right, each 1.2 um wide, and each sends 0.6 um fingers across the macro that stop
 short of the other spine, so the two nets never cross on one layer. Every finger lies on a
-block's supply rail or crosses a supply trunk and drops vias there: the latch's two power
-tracks, the preamp's vdd trunks and its vss ring, the DAC's rails, and the rails of the
-termination and the bias.
+block's supply rail or crosses a supply trunk and drops vias there: the latch's supply rails
+down both its sides, the preamp's vdd trunks and its vss ring, the DAC's rails, and the rails
+of the termination and the bias.
 
 Pins
 ----
@@ -83,13 +82,13 @@ centres, in um from the lower left corner (the LEF's origin).
    * - clk
      - right
      - metal3
-     - (164.8, 89.0)
+     - (118.0, 115.9)
      - INPUT, CLOCK
-     - sampling clock
+     - sampling clock, between the two decisions
    * - doutb, dout
      - right
      - metal3
-     - (164.8, 110.9), (164.8, 113.9)
+     - (118.0, 114.4), (118.0, 117.4)
      - OUTPUT, SIGNAL
      - decision
    * - vss
@@ -101,7 +100,7 @@ centres, in um from the lower left corner (the LEF's origin).
    * - vdd
      - right spine
      - metal4
-     - x 163.3 to 164.5, full height
+     - x 116.5 to 117.7, full height
      - INOUT, POWER
      - 1.8 V
 
