@@ -182,7 +182,7 @@ Performance
 The table holds every row of the specification and the project's own rows. Each figure is
 the worst over the row's corners and samples. The figures come from CI (``.ci/run``, which
 calls ``make tests`` and so ``signoff run`` on every configuration in ``signoff/``) on a clean
-clone at commit e650bf9, where all seven runs ended in SIGNOFF PASS. "Extracted" means the five
+clone at commit @@CI@@, where all seven runs ended in SIGNOFF PASS. "Extracted" means the five
 drawn blocks from their extracted netlists under the top level's schematic, and the sign-off
 report calls such a figure "met on the schematic" because the kit's logic cells in its deck
 are schematics. A figure from a block's own configuration ("extracted DAC", for example)
@@ -207,287 +207,308 @@ real-number model in Icarus, with its parameters from the same corner's transist
      - ff_hot
      - extracted preamp
      - preamp_ac
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_gain, in the slicer
      - >= 16 dB
-     - 17.74 dB
+     - 17.80 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_gain_ff_low_supply, ff, 105 C, 1.62 V
      - >= 16 dB
-     - 17.26 dB
+     - 17.32 dB
      - crossing
      - extracted
      - preamp_ac
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_gain_ss_hot, ss, 105 C, 1.62 V
      - >= 16 dB
-     - 16.28 dB
+     - 16.33 dB
      - crossing
      - extracted
      - preamp_ac
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_peaking
      - <= 3 dB
-     - 0.16 dB
+     - 0.17 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_hysteresis
      - <= 0.5 mV
      - 0.013 mV
      - ss_cold
      - extracted
      - preamp_sweep
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_stability, ring-down after a code step
      - <= 0.5
      - 0
      - every corner
      - extracted
      - preamp_kick
-     - CI, e650bf9
+     - CI, @@CI@@
    * - preamp_stability_mismatch
      - <= 0.5
      - 0
      - every sample
      - extracted
      - preamp_kick
-     - CI, e650bf9
+     - CI, @@CI@@
    * - load_ratio, gm2L/gm4
      - <= 0.85
      - 0.763
      - ss_cold
      - extracted
      - preamp_ratio
-     - CI, e650bf9
+     - CI, @@CI@@
    * - load_ratio_mismatch
      - <= 0.85
      - 0.733
      - tt, sample 13
      - extracted
      - preamp_ratio
-     - CI, e650bf9
+     - CI, @@CI@@
    * - gate_ratio, gm7/gm5
      - <= 0.85
      - 0.655
      - ss_cold
      - extracted
      - preamp_ratio
-     - CI, e650bf9
+     - CI, @@CI@@
    * - gate_ratio_mismatch
      - <= 0.85
      - 0.660
      - tt, sample 12
      - extracted
      - preamp_ratio
-     - CI, e650bf9
+     - CI, @@CI@@
    * - loop_gain_codes, boost-loop gain, worst of 32 codes
      - <= 0.85
      - 0.590
      - ss_cold
      - extracted
      - loop_gain
-     - CI, e650bf9
+     - CI, @@CI@@
    * - loop_gain_codes_mismatch
      - <= 0.85
      - 0.560
      - tt, sample 7
      - extracted
      - loop_gain
-     - CI, e650bf9
+     - CI, @@CI@@
    * - trim_bistable_codes
      - 0 codes
      - 0
      - every sample
      - extracted
      - trim
-     - CI, e650bf9
+     - CI, @@CI@@
    * - trimdac_step_error, largest DAC step against the mean, DAC configuration
      - <= 0.5 LSB
      - 0.036 LSB
      - ss_cold
      - extracted DAC
      - dac_steps
-     - CI, e650bf9
+     - CI, @@CI@@
    * - dac_step_error, in the slicer
      - <= 0.5 LSB
      - 0.036 LSB
      - ss_cold
      - extracted
      - dac_steps
-     - CI, e650bf9
+     - CI, @@CI@@
    * - dac_step_error_mismatch
      - <= 0.5 LSB
      - 0.281 LSB
      - tt, sample 20
      - extracted
      - dac_steps
-     - CI, e650bf9
+     - CI, @@CI@@
    * - rxterm_zdiff, differential resistance at 1 MHz, termination configuration
      - 80 to 127 ohm
      - 93.1 to 109.6 ohm
      - ff_hot, ss_cold
      - extracted termination
      - rxterm_z
-     - CI, e650bf9
+     - CI, @@CI@@
    * - rxterm_balance, legs' balance
      - <= 3 %
      - 1.4e-5 %
      - ss_cold
      - extracted
      - rxterm_z
-     - CI, e650bf9
+     - CI, @@CI@@
    * - tail_margin, preamp tail over its Vdsat at the replica's vcm, bias configuration
      - >= 40 mV
      - 87.5 mV
      - ff_hot
      - extracted bias
      - bias_tail
-     - CI, e650bf9
+     - CI, @@CI@@
    * - prbs_errors_tt, PRBS7 at 10 mV
      - 0
      - 0
      - tt
      - extracted
      - prbs
-     - CI, e650bf9
+     - CI, @@CI@@
    * - prbs_errors, trim code from the corner's own sweep
      - 0
      - 0
      - every corner
      - extracted
      - prbs
-     - CI, e650bf9
+     - CI, @@CI@@
    * - prbs_errors, whole macro, slicer configuration
      - 0
      - 0
      - every corner
      - macro
      - prbs
-     - CI, e650bf9
+     - CI, @@CI@@
+   * - prbs_1g_errors, 1 Gb/s, whole macro, slicer configuration (own)
+     - 0
+     - 0
+     - every corner
+     - macro
+     - prbs_1g
+     - CI, @@CI@@
+   * - power at 1 Gb/s, whole macro (printed)
+     - none
+     - 2.11 mW
+     - ff_hot (1.78 mW at tt)
+     - macro
+     - prbs_1g
+     - CI, @@CI@@
    * - tcq, clock pin to SR output at 10 mV overdrive, latch configuration
      - <= 1.0 ns
-     - 0.888 ns
+     - 0.549 ns
      - ss_cold
      - extracted latch
      - latch_tcq
-     - CI, e650bf9
+     - CI, @@CI@@
    * - tcq, in the slicer
      - <= 1.0 ns
-     - 0.882 ns
+     - 0.544 ns
      - ss_cold
      - extracted
      - latch_tcq
-     - CI, e650bf9
+     - CI, @@CI@@
+   * - tcq_margin, in the slicer, margin for 1 Gb/s (own)
+     - <= 0.7 ns
+     - 0.544 ns
+     - ss_cold
+     - extracted
+     - latch_tcq
+     - CI, @@CI@@
    * - offset_trimmed, preamp and latch at the best code
      - <= 2 mV
-     - 0.76 mV
-     - tt, sample 8
+     - 0.81 mV
+     - tt, sample 20
      - extracted
      - trim
-     - CI, e650bf9
+     - CI, @@CI@@
    * - offset_untrimmed (reported)
      - none
-     - 0.19 to 5.29 mV
+     - 0.005 to 6.12 mV
      - tt, 20 samples
      - extracted
      - trim
-     - CI, e650bf9
+     - CI, @@CI@@
    * - psrr, input-referred at 100 MHz
      - >= 30 dB
      - 48.9 dB
      - ff_hot
      - extracted
      - psrr
-     - CI, e650bf9
+     - CI, @@CI@@
    * - psrr_mismatch
      - >= 30 dB
      - 40.3 dB
      - tt, sample 1
      - extracted
      - psrr
-     - CI, e650bf9
+     - CI, @@CI@@
    * - selftest_code, against the best code
      - <= 1 LSB
      - 1 LSB
-     - tt, sample 3
+     - tt, sample 4
      - extracted
      - selftest
-     - CI, e650bf9
+     - CI, @@CI@@
    * - power at 500 Mb/s
      - <= 3 mW
-     - 1.49 mW
+     - 1.48 mW
      - tt
      - extracted
      - prbs
-     - CI, e650bf9
+     - CI, @@CI@@
    * - startup, pads open
      - <= 500 ns
      - 88.5 ns
      - ss_cold
      - extracted
      - startup
-     - CI, e650bf9
+     - CI, @@CI@@
    * - model_gain, model against the preamp at 100 MHz
      - <= 1 dB
      - 0.013 dB
      - ss_cold
      - model against extracted
      - model
-     - CI, e650bf9
+     - CI, @@CI@@
    * - model_sensitivity, errors at 5 mV with noise (reported)
      - 0
      - 0
      - every corner
      - model
      - model
-     - CI, e650bf9
+     - CI, @@CI@@
    * - model_750m, errors at 750 Mb/s (reported)
      - 0
      - 0
      - tt
      - model
      - model
-     - CI, e650bf9
+     - CI, @@CI@@
    * - logic_bench, failed checks
      - 0
      - 0
      -
      - logic and model, Icarus
      - logic_tb
-     - CI, e650bf9
+     - CI, @@CI@@
    * - logic_reset, unknown outputs after reset
      - 0
      - 0
      -
      - logic, Icarus
      - logic_tb
-     - CI, e650bf9
+     - CI, @@CI@@
    * - logic_setup, worst setup slack
      - >= 0 ns
      - 1.22 ns
      - slow
      - routed logic
      - logic_flow
-     - CI, e650bf9
+     - CI, @@CI@@
    * - logic_hold, worst hold slack
      - >= 0 ns
      - 0.114 ns
      - fast
      - routed logic
      - logic_flow
-     - CI, e650bf9
+     - CI, @@CI@@
    * - logic_route, violations after routing
      - 0
      - 0
      -
      - routed logic
      - logic_flow
-     - CI, e650bf9
+     - CI, @@CI@@
 
 The whole macro was also run by ``make macro-table`` at commit d89eb25 (notes on the macro).
 At mid code its least gain to 250 MHz is 18.07, 18.48 and 17.58 dB at tt, ss_cold and
@@ -503,6 +524,75 @@ the 30 dB limit.
 
 The least gain to 250 MHz is always the gain at 250 MHz itself, which bench preamp_ac reads
 on its own because its frequency grid has no point there.
+
+1 Gb/s operation
+----------------
+
+The slicer also decides 1 Gb/s NRZ at 10 mV. The latch's clock buffer drives both edges, and
+its output stage is buffered from the StrongARM, so that a decision reaches the outputs within
+the 0.5 ns high phase and the precharge finishes within the low phase at every corner. PRBS7
+at 1 Gb/s on the whole macro extracted is a row of the project's own (prbs_1g_errors, in the
+slicer configuration), judged with the same 50 ohm source, 10 nF coupling, 20 mV of 100 MHz
+ripple on vdd and trim search as the 500 Mb/s row.
+
+.. list-table:: PRBS7 at 10 mV on the whole macro extracted
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Errors at 1 Gb/s, of 127 bits (CI)
+     - 0
+     - 0
+     - 0
+   * - Power at 1 Gb/s (CI)
+     - 1.78 mW
+     - 1.49 mW
+     - 2.11 mW
+   * - Least overdrive at the latch inputs at 1 Gb/s (CI)
+     - 46.1 mV
+     - 62.0 mV
+     - 33.1 mV
+   * - Errors at 750 Mb/s, of 127 bits (record of ``make prbs-rates``)
+     - @@750E@@
+   * - Power at 750 Mb/s (record of ``make prbs-rates``)
+     - @@750P@@
+
+The benches place the clock as the clock-recovery loop would, so that the latch's own
+clock rises at the centre of the eye at its inputs (the clock source's edge 0.83 ns after
+each bit starts at the data source), and read the decision at the next rising edge. clk must
+be driven at least as strongly as a kit ``sky130_fd_sc_hd__inv_2`` drives it through the
+macro's own clk wiring, because every bench drives it so. The specification's stretch row at 750 Mb/s stays on the model
+(model_750m above).
+
+.. list-table:: The latch at 1 GHz, extracted (record of ``make tcq-ss-cold``, commit 4de5444)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - aim
+   * - Clock pin to setb or resetb at vdd/2, 30 mV
+     - 0.169 ns
+     - 0.239 ns
+     - 0.141 ns
+     - 0.4 ns
+   * - Falling clock pin to setb, resetb, fp and fn within 50 mV of vdd
+     - 0.273 ns
+     - 0.391 ns
+     - 0.225 ns
+     - 0.4 ns
+   * - Kick left at the latch inputs, preamp in front
+     - -5.0 mV
+     - -5.9 mV
+     - -4.6 mV
+     - old latch at 500 MHz: -6.8, -10.4, -5.5 mV
+   * - Ramp hysteresis at 1 GHz (record of ``make latch-ramp``)
+     - @@H1G@@
 
 Curves
 ------
@@ -686,7 +776,7 @@ Noise
 The input-referred noise is an estimate from the preamp's ``.noise`` analysis over 1 MHz
 to 1 GHz, because ngspice has no periodic noise analysis and cannot see the latch's
 sampled noise. The model bench gives 147 uV rms at tt, 99 uV at ss_cold and 173 uV at
-ff_hot (preamp's .noise on the five extracted blocks, CI at e650bf9), against a budget of
+ff_hot (preamp's .noise on the five extracted blocks, CI at @@CI@@), against a budget of
 0.3 mV rms and the 10 mV input. With this noise the model decides PRBS7 at 5 mV without error over 2540 bits at every
 corner.
 

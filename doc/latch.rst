@@ -133,9 +133,20 @@ where the macro taps them.
 
 ``signoff extract signoff/latch.toml pudvane_latch`` writes the extracted
 netlist in a few seconds. The nets that set the delay carry, summed over every
-capacitor on the net (record of ``make wiring``):
+capacitor on the net (record of ``make wiring``, commit e2a88a4):
 
-@@WIRING@@
+===========================  ==============
+Net                          Wiring (fF)
+===========================  ==============
+ck, ckb                      9.45, 6.29
+tail                         7.75
+setb, resetb                 7.20, 7.21
+fp, fn                       6.59, 6.61
+set, reset                   4.56, 4.57
+setd, resetd                 2.37, 2.37
+dout, doutb                  5.16, 5.16
+inp, inn                     1.58, 1.54
+===========================  ==============
 
 The old single-row layout carried 17.6 fF on ck, 16.8 fF on setb and resetb and
 16.2 fF on the tail, which nearly doubled its delay against the schematic.
@@ -252,12 +263,52 @@ schematic, so it was not taken.
 Threshold and hysteresis
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-@@RAMP@@
+Bench ``latch_ramp`` clocks the latch while the differential input ramps from
+-6 mV to +6 mV and back over 160 ns, 0.3 mV a clock at 500 MHz. The input at
+each rising edge and the decision that it gave show where the decision changes
+on the way up and on the way down. The table gives the middle of the two
+thresholds (offset) and their distance (hysteresis), at the latch input pins,
+from the record of ``make latch-ramp`` (commit 2bc11ce).
+
+=========  ===================  ===================  ======================  =====================
+Corner     Offset, extracted    Hysteresis, extr.    Hysteresis, schematic   Hysteresis, extr.,
+                                                                             1 GHz
+=========  ===================  ===================  ======================  =====================
+tt         -0.30 mV             0.02 mV              0.04 mV                 0.37 mV
+ss_cold    -0.15 mV             0.30 mV              0.02 mV                 2.08 mV
+ff_hot     -0.29 mV             0.03 mV              0.04 mV                 0.38 mV
+=========  ===================  ===================  ======================  =====================
+
+The old latch read 2.0, 1.8 and 3.2 mV at 500 MHz. 0.30 mV at ss_cold is one
+step of the ramp. At 1 GHz the hysteresis measures capture rather than memory: a
+decision of a millivolt or so at ss_cold has not regenerated far enough to reach
+the output stage when ``ck`` falls, so dout keeps the last decision. Deleting the
+capacitance of setb and resetb from the extracted netlist brought it to 0.37 mV
+(a single run, not kept), so what remains is their wiring up to the output rows.
+At the slicer input this is 0.25 mV through the preamp's gain of about 8, and the
+1 Gb/s eye leaves at least 33 mV at the latch inputs. The old latch at 1 GHz never
+turned dout high on the ramp at tt and ss_cold, and read 10.4 mV at ff_hot.
 
 Mismatch
 ~~~~~~~~
 
-@@MISMATCH@@
+The latch's own offset under mismatch comes from the same ramp over +/-40 mV
+(2 mV a clock at 500 MHz) in 20 samples at tt, and ``python3 -m pudvane.spread
+--latch`` gives its spread (record of ``make latch-ramp``). The new latch reads a
+sigma of 9.9 mV about a mean of -2.8 mV, the largest sample 20.0 mV. The old
+latch read 8.8 mV about 1.8 mV, the largest 23.3 mV, on the same bench (its own
+record). A sigma from 20 samples is uncertain by about 16 %, and the input pair,
+which sets most of the offset, is the same in both. ngspice hands out its random
+draws by instance order, and the extracted netlists order and split their
+devices differently, so the two runs do not draw the same numbers for the same
+device.
+
+The delay row is judged without mismatch. In the record of ``make tcq-ss-cold``,
+8 of 20 mismatch samples at tt and at ss_cold give no delay, because their own
+offset exceeds the bench's 10 mV drive. The old latch's record had 5 of 20 at
+commit dda700f. In the slicer the preamp's gain of about 8 puts some 80 mV at the
+latch for 10 mV at the pads, and the trim takes out the latch's share of the
+offset. The trim bench measures that share in every sample.
 
 Failures met
 ------------

@@ -1,8 +1,8 @@
 Macro
 =====
 
-Pudvane is delivered as one hard macro of 165.1 by 245.8 um (40583 um2, the area that the
-sign-off run prints, CI at e650bf9). All five blocks are drawn from the kit's device
+Pudvane is delivered as one hard macro of 118.3 by 245.8 um (29064 um2, the area that the
+sign-off run prints, CI at @@CI@@). All five blocks are drawn from the kit's device
 generators, one Magic Tcl script each, and ``layout/pudvane_slicer.tcl`` places their
 cells and wires them by hand. ``make layout`` draws the blocks, then the macro, and writes
 the GDS, the .mag views and the macro's LEF under ``build/layout``. None of these is
@@ -162,7 +162,7 @@ Top-level wiring
 macro less the blocks' own on the ports that it joins. A coupling capacitor between a top
 wire and a block's inner net counts as the top level's.
 
-.. list-table:: Top-level wiring, extracted (record of ``make wiring``, commit d89eb25)
+.. list-table:: Top-level wiring, extracted (record of ``make wiring``, commit e2a88a4)
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -175,23 +175,25 @@ wire and a block's inner net counts as the top level's.
      - 20 fF each
      - 0.01 fF
    * - gp, gn (with the DAC's own buses)
-     - 1.70, 1.69 fF (61.7, 61.9 fF)
+     - 1.73, 1.94 fF (61.7, 62.2 fF)
      - 10 fF each
-     - 0.27 fF
+     - 0.49 fF
    * - outp, outn
-     - 3.51, 4.42 fF
+     - 1.70, 2.16 fF
      - 5 fF each
-     - 0.91 fF
+     - 0.46 fF
    * - clk
-     - 8.74 fF
+     - 1.59 fF
      - 20 fF
      -
 
 The gate nodes are over their budget because of the DAC's own buses (see the notes on the
 other blocks). Each gate node already holds about 290 fF of the preamp's devices and wiring,
 so the buses' 60 fF lowered the least gain at ss, 105 C and 1.62 V by 0.04 dB (16.32 to
-16.28 dB, preamp_ac with the five blocks extracted). outn's line is 2.2 um longer than
-outp's, because the latch's inn track lies further in.
+16.28 dB, preamp_ac with the five blocks extracted, before the latch was redrawn). With the
+compact latch the outputs' top-level wiring fell from 3.5 and 4.4 fF to 1.7 and 2.2 fF, and
+the clock's from 8.7 to 1.6 fF, because the latch's inputs and clock now face the preamp's
+output lines and the macro's right edge directly.
 
 On the whole macro
 ------------------

@@ -6,7 +6,8 @@ logic. The input is terminated in 100 ohm, amplified by a band-pass preamplifier
 active-inductor load and a gain-boost pair, and sampled once a bit by a StrongARM latch with
 an SR output latch. A 5-bit current DAC at the preamp's gate nodes cancels the offset, and in
 test mode the inputs are shorted to their common mode while the self-test logic searches the
-trim code.
+trim code. The latch is fast enough for 1 Gb/s, and the whole macro decides PRBS7 at 1 Gb/s
+at every corner.
 
 ```
  padp ─┬─ 50 ─┬─ 50 ─┬─ padn          test_en
@@ -17,7 +18,7 @@ trim code.
        BIAS ◄ ibias (20 uA): vcm, tail, boost-tail, gate-network and DAC currents
 ```
 
-Pudvane is one hard macro of 165.1 by 245.8 um. Each of its five blocks is drawn in Magic
+Pudvane is one hard macro of 118.3 by 245.8 um. Each of its five blocks is drawn in Magic
 Tcl from the kit's device generators, and `layout/pudvane_slicer.tcl` places them and wires
 them by hand, with the pads on the left edge, the trim code and test_en on the top and the
 clock and decisions on the right. Every row of the specification runs on the five blocks'
@@ -31,10 +32,13 @@ placement.
 
 ![The macro with its pins](doc/plots/layout_slicer.png)
 
-The macro is 165.1 by 245.8 um, drawn on metal1 to metal4. It is placed with its left edge
+The macro is 118.3 by 245.8 um, drawn on metal1 to metal4. It is placed with its left edge
 toward the pads. Tie its two metal4 supply spines, vss along the left edge and vdd along the
 right, to the chip's grid on metal5, and route nothing across it below metal5, which its LEF
-marks as obstructed.
+marks as obstructed. Every pin of the LEF has its direction and use (vdd and vss INOUT POWER
+and GROUND, padp, padn and ibias INPUT ANALOG, clk INPUT CLOCK, test_en and dac_code INPUT
+SIGNAL, dout and doutb OUTPUT SIGNAL), as OpenROAD reads them in the record of `make
+lef-pins`.
 
 | Pin | Edge | Layer | Centre (x, y), um from the lower left corner |
 |---|---|---|---|
@@ -42,9 +46,8 @@ marks as obstructed.
 | ibias | left | metal3 | (0.3, 5.8) |
 | dac_code4 to dac_code0 | top | metal3 | (70.2, 245.5) to (94.2, 245.5), 6 um apart |
 | test_en | top | metal3 | (100.2, 245.5) |
-| clk | right | metal3 | (164.8, 89.0) |
-| doutb, dout | right | metal3 | (164.8, 110.9), (164.8, 113.9) |
-| vss, vdd | left, right | metal4 | spines at x 0.6 to 1.8 and 163.3 to 164.5, full height |
+| doutb, clk, dout | right | metal3 | (118.0, 114.4), (118.0, 115.9), (118.0, 117.4) |
+| vss, vdd | left, right | metal4 | spines at x 0.6 to 1.8 and 116.5 to 117.7, full height |
 
 | View | Where |
 |---|---|
@@ -56,11 +59,11 @@ marks as obstructed.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone at commit e650bf9, which calls
+The figures below were made by `.ci/run` on a clean clone at commit @@CI@@, which calls
 `make tests` and so runs `signoff run` on every configuration in `signoff/` at the
 specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105
 C), with 20 mismatch samples at tt (8 for the self-test). All seven runs end in SIGNOFF PASS
-(the tests took 23 min 52 s on 8 cores), with zero DRC errors in Magic and KLayout and an
+(the tests took @@CITIME@@ on 8 cores), with zero DRC errors in Magic and KLayout and an
 LVS match for the five blocks and the macro, and the macro's LEF passes. Every planted fault
 is caught: the broken input-pair finger by LVS, the boost pair wired as diodes by the
 preamp's gain (10.6 dB at ff_hot), the short vcm replica resistor by the load ratio (up to
@@ -82,10 +85,10 @@ bench as the slicer's row. Rows of the project's own are marked (own).
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
 | Preamp gain, least from 1 MHz to 250 MHz, preamp alone | at least 16 dB | 17.91 dB | ff_hot | extracted preamp | preamp_ac (preamp run) |
-| Preamp gain, least from 1 MHz to 250 MHz, in the slicer | at least 16 dB | 17.74 dB | ff_hot | extracted | preamp_ac |
-| Preamp gain at ff, 105 C, 1.62 V (own) | at least 16 dB | 17.26 dB | crossing | extracted | preamp_ac |
-| Preamp gain at ss, 105 C, 1.62 V (own) | at least 16 dB | 16.28 dB | crossing | extracted | preamp_ac |
-| Preamp peaking | at most 3 dB | 0.16 dB | ff_hot | extracted | preamp_ac |
+| Preamp gain, least from 1 MHz to 250 MHz, in the slicer | at least 16 dB | 17.80 dB | ff_hot | extracted | preamp_ac |
+| Preamp gain at ff, 105 C, 1.62 V (own) | at least 16 dB | 17.32 dB | crossing | extracted | preamp_ac |
+| Preamp gain at ss, 105 C, 1.62 V (own) | at least 16 dB | 16.33 dB | crossing | extracted | preamp_ac |
+| Preamp peaking | at most 3 dB | 0.17 dB | ff_hot | extracted | preamp_ac |
 | Preamp hysteresis, +/-25 mV sweep | at most 0.5 mV | 0.013 mV | ss_cold | extracted | preamp_sweep |
 | Ring-down after a code step | at most 0.5 | 0 | every corner and sample | extracted | preamp_kick |
 | Load loop ratio | at most 0.85 | 0.763 | ss_cold | extracted | preamp_ratio |
@@ -103,14 +106,17 @@ bench as the slicer's row. Rows of the project's own are marked (own).
 | Preamp tail over its Vdsat at the replica's vcm (own) | at least 40 mV | 87.5 mV | ff_hot | extracted bias | bias_tail (bias run) |
 | PRBS7 errors, 10 mV at the pads | 0 | 0 | tt, ss_cold, ff_hot | extracted | prbs |
 | PRBS7 errors, 10 mV at the pads, whole macro | 0 | 0 | tt, ss_cold, ff_hot | macro | prbs (slicer run) |
-| Clock to SR output, 10 mV overdrive, latch alone | at most 1 ns | 0.888 ns | ss_cold | extracted latch | latch_tcq (latch run) |
-| Clock to SR output, 10 mV overdrive, in the slicer | at most 1 ns | 0.882 ns | ss_cold | extracted | latch_tcq |
-| Offset after trim, mismatch | at most 2 mV | 0.76 mV | tt, sample 8 | extracted | trim |
-| Offset before trim, mismatch (reported) | none | 0.19 to 5.29 mV | tt, 20 samples | extracted | trim |
+| PRBS7 errors at 1 Gb/s, 10 mV at the pads, whole macro (own) | 0 | 0 | tt, ss_cold, ff_hot | macro | prbs_1g (slicer run) |
+| Power at 1 Gb/s, whole macro (printed) | none | 2.11 mW | ff_hot (1.78 mW at tt) | macro | prbs_1g (slicer run) |
+| Clock to SR output, 10 mV overdrive, latch alone | at most 1 ns | 0.549 ns | ss_cold | extracted latch | latch_tcq (latch run) |
+| Clock to SR output, 10 mV overdrive, in the slicer | at most 1 ns | 0.544 ns | ss_cold | extracted | latch_tcq |
+| Clock to SR output, 10 mV overdrive, margin for 1 Gb/s (own) | at most 0.7 ns | 0.544 ns | ss_cold | extracted | latch_tcq |
+| Offset after trim, mismatch | at most 2 mV | 0.81 mV | tt, sample 20 | extracted | trim |
+| Offset before trim, mismatch (reported) | none | 0.005 to 6.12 mV | tt, 20 samples | extracted | trim |
 | Supply rejection at 100 MHz | at least 30 dB | 48.9 dB | ff_hot | extracted | psrr |
 | Supply rejection, mismatch | at least 30 dB | 40.3 dB | tt, sample 1 | extracted | psrr |
-| Self-test code against the best code | within 1 LSB | 1 LSB | tt, sample 3 | extracted | selftest |
-| Power at 500 Mb/s | at most 3 mW | 1.49 mW | tt | extracted | prbs |
+| Self-test code against the best code | within 1 LSB | 1 LSB | tt, sample 4 | extracted | selftest |
+| Power at 500 Mb/s | at most 3 mW | 1.48 mW | tt | extracted | prbs |
 | Start-up with the pads open | at most 500 ns | 88.5 ns | ss_cold | extracted | startup |
 | Model gain at 100 MHz against the preamp's | within 1 dB | 0.013 dB | ss_cold | model, extracted | model |
 | Model errors at 5 mV with its noise (stretch) | 0 | 0 | tt, ss_cold, ff_hot | model | model |
@@ -167,6 +173,33 @@ wiring and the DAC's buses are above the architecture's budget, the trim span at
 +/-11.9 to 13.6 mV over the samples where +/-16 mV was the aim, the supply rejection under
 mismatch at ss_cold keeps 1.5 dB of margin, the latch's own offset exceeds 10 mV in 5 of 20
 samples, and the termination's mismatch moves vcm.
+
+## 1 Gb/s
+
+The latch was redesigned so that the slicer runs at 1 Gb/s with margin. Its clock buffer
+drives both edges, its precharge devices are twice as wide, its SR output stage is buffered
+from the StrongARM by two inverters a side, and it is drawn in five mirrored rows of 322 um2
+where it took 993 um2 in one row. The notes on the latch give the design, and the record of
+`make tcq-ss-cold` (commit 4de5444, latch extracted) gives its figures at 1 GHz: at ss_cold
+a decision at 30 mV reaches vdd/2 on setb or resetb 0.239 ns after the clk pin, and the
+precharge brings setb, resetb, fp and fn within 50 mV of vdd 0.391 ns after the falling
+edge, both inside their 0.4 ns aims. The kick that each decision leaves at the latch inputs,
+with the real preamp in front, is -5.0, -5.9 and -4.6 mV at tt, ss_cold and ff_hot at 1 GHz,
+where the old latch left -6.8, -10.4 and -5.5 mV at 500 MHz.
+
+| Figure, whole macro extracted, PRBS7 at 10 mV | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Errors at 1 Gb/s (own row, of 127 bits) | 0 | 0 | 0 |
+| Power at 1 Gb/s | 1.78 mW | 1.49 mW | 2.11 mW |
+| Least overdrive at the latch inputs, 1 Gb/s | 46.1 mV | 62.0 mV | 33.1 mV |
+| Errors at 750 Mb/s | @@750E@@ | | |
+| Power at 750 Mb/s | @@750P@@ | | |
+
+The 1 Gb/s figures come from the sign-off run of `signoff/slicer.toml` in CI, and the 750
+Mb/s ones from the record of `make prbs-rates`. At 1 Gb/s the clock rises 0.83 ns into each
+bit at the source, so that the latch's own clock rises at the centre of the eye at its
+inputs, and dout is read at the next clock edge, where a flip-flop on the same clock takes
+it. The specification's stretch row at 750 Mb/s stays on the model.
 
 ## Running it
 
