@@ -1,7 +1,8 @@
 Pudvane data slicer datasheet
 =============================
 
-Pudvane decides a 500 Mb/s NRZ data stream of 10 mV differential amplitude. It is hard
+Pudvane decides a 500 Mb/s NRZ data stream of 10 mV differential amplitude, and a 1 Gb/s
+stream with the same input (see 1 Gb/s operation). It is hard
 analog IP on SKY130 for the receive path of an optical-link chip, and it runs from the
 1.8 V supply that it shares with the clock-recovery logic. The pads are terminated in
 100 ohm to an internal common mode. A band-pass preamplifier with an active-inductor load
@@ -510,13 +511,13 @@ real-number model in Icarus, with its parameters from the same corner's transist
      - logic_flow
      - CI, @@CI@@
 
-The whole macro was also run by ``make macro-table`` at commit d89eb25 (notes on the macro).
-At mid code its least gain to 250 MHz is 18.07, 18.48 and 17.58 dB at tt, ss_cold and
-ff_hot and 16.14 dB at ss, 105 C, 1.62 V, its clock pin to dout delay with 10 mV at the latch
-is at most 0.85 ns, and its supply rejection at least 49.1 dB.
+The whole macro was also run by ``make macro-table`` at commit 2b1b0b5 (notes on the macro).
+At mid code its least gain to 250 MHz is 18.21, 18.60 and 17.73 dB at tt, ss_cold and
+ff_hot and 16.27 dB at ss, 105 C, 1.62 V, its clock pin to dout delay with 10 mV at the latch
+is at most 0.53 ns, and its supply rejection at least 48.9 dB.
 
 Over 20 mismatch samples at ss_cold and at ff_hot (``make mismatch-corners``, five blocks
-extracted, at e650bf9), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a least
+extracted, at e650bf9, with the latch before its redesign), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a least
 trim span of +/-11.9 and +/-26.4 mV, the offset after trim is at most 0.41 and 0.87 mV, and
 the supply rejection at 100 MHz is at least 31.5 and 41.4 dB. The specification judges the
 supply rejection under mismatch at tt only; at ss_cold its worst sample keeps 1.5 dB over
@@ -555,10 +556,14 @@ ripple on vdd and trim search as the 500 Mb/s row.
      - 46.1 mV
      - 62.0 mV
      - 33.1 mV
-   * - Errors at 750 Mb/s, of 127 bits (record of ``make prbs-rates``)
-     - @@750E@@
-   * - Power at 750 Mb/s (record of ``make prbs-rates``)
-     - @@750P@@
+   * - Errors at 750 Mb/s, of 127 bits (record of ``make prbs-rates``, commit e2a88a4)
+     - 0
+     - 0
+     - 0
+   * - Power at 750 Mb/s (same record)
+     - 1.63 mW
+     - 1.37 mW
+     - 1.92 mW
 
 The benches place the clock as the clock-recovery loop would, so that the latch's own
 clock rises at the centre of the eye at its inputs (the clock source's edge 0.83 ns after
@@ -591,8 +596,11 @@ macro's own clk wiring, because every bench drives it so. The specification's st
      - -5.9 mV
      - -4.6 mV
      - old latch at 500 MHz: -6.8, -10.4, -5.5 mV
-   * - Ramp hysteresis at 1 GHz (record of ``make latch-ramp``)
-     - @@H1G@@
+   * - Ramp hysteresis at 1 GHz (record of ``make latch-ramp``, commit 2bc11ce)
+     - 0.37 mV
+     - 2.08 mV
+     - 0.38 mV
+     - old latch: never decided high at tt and ss_cold
 
 Curves
 ------
@@ -677,7 +685,11 @@ write (the macro's picture is under Macro):
 
 .. figure:: plots/layout_latch.png
 
-   StrongARM latch with its SR latch and clock buffer, 993 um2.
+   StrongARM latch with its buffered SR output stage and clock buffer, 322 um2. Five rows
+   stand one above the other, each mirrored about the vertical axis: from the bottom the
+   input pair (ABBA, with a dummy and half the tail at each end), the cross-coupled NMOS,
+   the cross-coupled PMOS with the precharge devices, and the output stage's PMOS and NMOS
+   about the clock buffer's input stage.
 
 Test mode
 ---------
@@ -783,7 +795,7 @@ corner.
 Special cases
 -------------
 
-``make special-cases`` runs one short deck for each case below, at tt on the five
+``make special-cases`` (commit 2bc11ce) runs one short deck for each case below, at tt on the five
 extracted blocks, with 20 clock cycles of 10 mV alternating data where the case has data, and keeps
 the output in the record of the special cases. dout is read 1.5 ns after each rising
 clock edge. The supply current is the slicer's alone, because the bench's own logic cells
@@ -800,21 +812,22 @@ clock is set by the state at power-up and is not defined.
    * - Case
      - What was simulated
    * - Normal, for reference
-     - dout toggles 19 times in 20 decisions, every one right. The slicer draws 849 uA.
+     - dout toggles 19 times in 20 decisions, every one right. The slicer draws 835 uA.
    * - ibias open
-     - ibias sits at 0 V, so the bias block's mirrors are off. The slicer draws 126 uA, vcm
+     - ibias sits at 0 V, so the bias block's mirrors are off. The slicer draws 135 uA, vcm
        rises to 1.39 V, the preamp outputs split by 605 mV (0.96 and 0.35 V) and dout stays
        high for all 20 decisions.
    * - Clock held low
-     - The latch stays in precharge and the SR latch holds dout (high in this run, as the
-       operating point left it). No toggles, 662 uA.
+     - The latch stays in precharge and the keeper holds dout. The operating point leaves
+       the keeper balanced (dout at 0.83 V), and dout then settles high and stays there,
+       which the bench counts as one transition. 662 uA.
    * - Clock held high
      - The latch holds its last evaluation and dout does not follow the data (low in this
        run). No toggles, 661 uA.
    * - No input data
      - Source at 0 V, inputs at vcm, code 15. All 20 decisions are low, the sign of the
        residual offset (4.4 mV at the preamp output, about 0.3 mV at the input). No toggles,
-       820 uA.
+       822 uA.
    * - test_en falls mid-search
      - trim is strapped to 21 and test_en falls at 302 ns, when the search holds dac_code at
        8. dac_code returns to 21 after 10.4 ns (the second clock edge), and done and
@@ -823,10 +836,13 @@ clock is set by the state at power-up and is not defined.
 What was run
 ------------
 
-Every figure in the performance table comes from CI at e650bf9. The macro's own figures
-come from ``make macro-table`` and ``make wiring`` at d89eb25, whose layout is the one that
-CI signed off. The curves, the wake-up times and the special cases come from the
-datasheet's own make targets named above, run on the same clean clone at e650bf9 after CI,
-with every block drawn. The curves, the wake-up
-and the special cases were run at tt only, apart from the gain and the delay against
-overdrive, which were run at the three corners. No figure here comes from silicon.
+Every figure in the performance table comes from CI at @@CI@@. The macro's own figures come
+from ``make macro-table``, ``make wiring`` and ``make prbs-rates``, the latch's half-phases,
+kick and ramps from ``make tcq-ss-cold`` and ``make latch-ramp``, and the curves, the wake-up
+times and the special cases from the datasheet's own make targets named above. These ran on
+clean clones of commits from 4de5444 to 2b1b0b5, each named in its record, whose design is
+the one that CI signed off (those commits changed benches, records and documents only). The supply rejection under
+mismatch at ss_cold and ff_hot (``make mismatch-corners``) was run at e650bf9, with the latch
+before its redesign, and was not run again. The curves, the wake-up and the special cases
+were run at tt only, apart from the gain and the delay against overdrive, which were run at
+the three corners. No figure here comes from silicon.

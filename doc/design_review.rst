@@ -51,12 +51,13 @@ First review
    * - R4
      - A 0.6 ns tt latch scales to 1.3 ns at ss_cold.
      - serious
-     - The latch has its own clock buffer and a skewed second stage. It reaches 0.46 ns at
-       ss_cold on its schematic and 0.89 ns on its extracted layout, with the preamp's own
-       output common mode.
+     - The latch has its own clock buffer. It first reached 0.46 ns at ss_cold on its
+       schematic and 0.89 ns on its extracted layout, with the preamp's own output common
+       mode. The latch redrawn for 1 Gb/s reaches 0.39 ns and 0.55 ns.
      - latch_tcq at every corner on the extracted latch (``signoff run
        signoff/latch.toml``), ``make tcq-ss-cold``, ``make crossings``. Mismatch is run
-       in ``make tcq-ss-cold`` but is not a row: 5 of 20 samples never toggle at 10 mV.
+       in ``make tcq-ss-cold`` but is not a row: 8 of 20 samples never toggle at 10 mV,
+       and ``make latch-ramp`` gives the latch's own offset (sigma 9.9 mV).
    * - R5
      - A code chosen from the preamp alone ignores the latch offset.
      - serious
@@ -277,8 +278,17 @@ to the tuned load, which is not built yet, so they have no run.
      - At 1 Gb/s the latch fails on its half-phases (precharge about 0.55 ns at ss_cold),
        which the delay to the SR output does not bound.
      - serious
-     - @@S5FIX@@
-     - @@S5RUN@@
+     - The latch was redesigned for 1 GHz: its clock buffer drives both edges, its precharge
+       devices are twice as wide, its output stage is buffered and it is drawn compact. On
+       the extracted latch at ss_cold a decision at 30 mV brings setb or resetb to vdd/2
+       0.239 ns after the clk pin, and the precharge is within 50 mV of vdd 0.391 ns after
+       the falling edge. The kick at 1 GHz is -5.9 mV against -10.4 mV for the old latch at
+       500 MHz, and the ramp's hysteresis at 500 MHz 0.30 mV against 1.8 mV. The delay in the
+       slicer is 0.544 ns against a row of the project's own at 0.7 ns, and PRBS7 at 1 Gb/s
+       decides every bit at every corner on the macro.
+     - latch_phases, latch_kick and the mismatch run in ``make tcq-ss-cold``; ``make
+       latch-ramp``; signoff run (tcq_margin); ``signoff run signoff/slicer.toml``
+       (prbs_1g_errors).
    * - S6
      - The termination window of 85 to 115 ohm ignored the resistor's temperature
        coefficient. The crossings read 124.2 ohm at ss, 105 C and 81.5 ohm at ff, -40 C.
@@ -342,7 +352,7 @@ built yet.
        each edge on the preamp's supply.
      - moderate
      - Not built yet. It belongs to the integrator's views (package feed and decoupling).
-       The compact latch took the macro from 165.1 to @@MACROW@@ um wide in the meantime.
+       The compact latch took the macro from 165.1 to 118.3 um wide in the meantime.
      - none yet
    * - M4
      - The macro and the self-test logic are never placed together, so nothing shows that an
@@ -374,7 +384,8 @@ with lumped wiring. Its figures are its own and were not kept in the project.
        of ramp hysteresis at ff_hot in the review's rebuild, worse with less wiring.
      - moderate
      - The output stage is buffered. setb and resetb each drive one inverter, and a second
-       inverter drives the pull-up. @@L1FIX@@
+       inverter drives the pull-up. On the extracted latch the ramp's hysteresis at 500 MHz is 0.02, 0.30 and 0.03 mV
+       at tt, ss_cold and ff_hot, where the old latch read 2.0, 1.8 and 3.2 mV.
      - ``make latch-ramp`` at 500 MHz and 1 GHz.
    * - L2
      - At 1 GHz a small decision is not captured before the precharge: setb crosses vdd/2
@@ -383,7 +394,9 @@ with lumped wiring. Its figures are its own and were not kept in the project.
      - serious
      - The falling edge of ck is slowed a little (3 um for the second stage's NMOS and the
        first stage's PMOS), which gives back evaluation time and still precharges in time.
-       The ramp's hysteresis at 1 GHz measures capture. @@L2FIX@@
+       The ramp's hysteresis at 1 GHz measures capture. On the extracted latch it reads 0.37, 2.08 and 0.38 mV at tt, ss_cold and ff_hot,
+       and what is left at ss_cold comes from setb's and resetb's wiring. The precharge
+       takes 0.391 ns at ss_cold.
      - ``make latch-ramp`` (1 GHz); latch_phases in ``make tcq-ss-cold``.
    * - L3
      - The clk pin's load had grown to 9 um of gate, and a kit inv_2 with 20 fF of wire then
@@ -391,7 +404,7 @@ with lumped wiring. Its figures are its own and were not kept in the project.
      - serious for 1 Gb/s
      - The pin is back to 6 um of gate (3 um NMOS and 3 um PMOS). Every latch bench and the
        1 Gb/s PRBS run on the macro drive clk from an inv_2 through the macro's own clk
-       wiring. The datasheet states the clock edge for 1 Gb/s. @@L3FIX@@
+       wiring. The datasheet states the clock edge for 1 Gb/s. The macro's own clk wiring is now 1.6 fF. No transition time was set as a number.
      - prbs_1g in ``signoff/slicer.toml``; latch_phases.
    * - L4
      - At ff_hot a repeated decision with a few millivolts dips dout for about 100 ps,
@@ -399,7 +412,9 @@ with lumped wiring. Its figures are its own and were not kept in the project.
      - minor
      - Kept, with the figure printed. A lower trip point of the first inverters halved the
        dip but cost 56 ps at ss_cold on the schematic. The dip ends long before the next edge
-       and before the self-test logic's sample. @@L4FIX@@
+       and before the self-test logic's sample. At 30 mV the dip is 33 to 61 mV. At 1 mV it is 478 mV at ff_hot, and at
+       ss_cold 1 mV lies inside the band that the latch cannot resolve at 1 GHz, so the
+       output is half driven there.
      - latch_phases (glitch_mv) at 1 mV in ``make tcq-ss-cold``.
    * - L5
      - A kick bench fed from 5 kohm and 30 fF recovers in 150 ps and cannot show the kick
@@ -421,6 +436,7 @@ with lumped wiring. Its figures are its own and were not kept in the project.
        latch.
      - minor
      - The lumped old wiring was checked against extraction on the old latch (0.71 ns
-       against 0.89 ns at ss_cold), and the new latch is judged extracted.
+       against 0.89 ns at ss_cold, a single run, not kept), and the new latch is judged
+       extracted.
      - latch_tcq in ``signoff/latch.toml`` and the tcq_margin row.
 

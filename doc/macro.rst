@@ -204,7 +204,7 @@ rejection on the whole macro extracted flat, at the three corners and at ss, 105
 The delay is from the clk pin to dout with 10 mV across the latch's inputs, set by the
 input at the pads at the code that zeroes the preamp's own offset (bench macro_tcq).
 
-.. list-table:: On the extracted macro (record of ``make macro-table``, commit d89eb25)
+.. list-table:: On the extracted macro (record of ``make macro-table``, commit 2b1b0b5)
    :header-rows: 1
    :widths: 34 16 16 16 18
 
@@ -214,18 +214,18 @@ input at the pads at the code that zeroes the preamp's own offset (bench macro_t
      - ff_hot
      - ss_hot
    * - Least gain to 250 MHz, code 16
-     - 18.07 dB
-     - 18.48 dB
-     - 17.58 dB
-     - 16.14 dB
+     - 18.21 dB
+     - 18.60 dB
+     - 17.73 dB
+     - 16.27 dB
    * - Least gain to 250 MHz, codes 0 and 31
-     - 14.68, 14.64 dB
-     - 14.69, 14.57 dB
-     - 14.57, 14.53 dB
-     - 13.10, 12.98 dB
+     - 14.74, 14.69 dB
+     - 14.73, 14.62 dB
+     - 14.63, 14.59 dB
+     - 13.16, 13.04 dB
    * - Peaking, codes 0, 16 and 31
      - 0.11, 0.15, 0.11 dB
-     - 0.06, 0.08, 0.06 dB
+     - 0.06, 0.09, 0.06 dB
      - 0.12, 0.16, 0.12 dB
      - 0.09, 0.11, 0.10 dB
    * - Ring-down after a code step from codes 0 and 31
@@ -234,19 +234,20 @@ input at the pads at the code that zeroes the preamp's own offset (bench macro_t
      - 0, 0
      - 0, 0
    * - Clock pin to dout, 10 mV at the latch
-     - 0.56 ns
-     - 0.85 ns
-     - 0.43 ns
-     - 0.80 ns
+     - 0.36 ns
+     - 0.53 ns
+     - 0.28 ns
+     - 0.53 ns
    * - Supply rejection at 100 MHz
-     - 49.7 dB
-     - 53.1 dB
-     - 49.1 dB
-     - 50.1 dB
+     - 49.5 dB
+     - 52.9 dB
+     - 48.9 dB
+     - 49.9 dB
 
-At mid code the macro keeps the gain row everywhere, with 0.14 dB to spare at ss_hot,
-where the five blocks alone give 16.28 dB. The top level's 3.5 and 4.4 fF on the outputs
-take the rest, as the architecture's 0.036 dB per fF predicts. At codes 0 and 31 the gain
+At mid code the macro keeps the gain row everywhere, with 0.27 dB to spare at ss_hot,
+where the five blocks alone give 16.33 dB (CI). The top level's 1.7 and 2.2 fF on the
+outputs take the rest, as the architecture's 0.036 dB per fF predicts. The macro before the
+latch was redrawn read 16.14 dB there with 3.5 and 4.4 fF. At codes 0 and 31 the gain
 is 4 to 7 dB lower, below the specification's 16 dB. This is not the gate nodes' load. With
 the inputs at vcm on a part without offset the end codes pull the outputs 120 to 220 mV
 apart (the kick record's levels), which moves each half's follower and boost currents and
@@ -271,7 +272,7 @@ as the next clock rises, where a flip-flop on the same clock would take it, beca
 ss_cold the latch needs most of a bit. ``signoff/slicer.toml`` runs the 1 Gb/s bench on
 the whole macro as a row of the project's own (prbs_1g_errors, no error at any corner).
 
-.. list-table:: PRBS7 on the extracted macro, 10 mV (record of ``make prbs-rates``, commit f4fb0a8)
+.. list-table:: PRBS7 on the extracted macro, 10 mV (record of ``make prbs-rates``, commit e2a88a4)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -281,50 +282,51 @@ the whole macro as a row of the project's own (prbs_1g_errors, no error at any c
      - ff_hot
    * - 1 Gb/s, errors in 127 bits
      - 0
-     - 29
+     - 0
      - 0
    * - 1 Gb/s, power
-     - 1.80 mW
-     - 1.45 mW
-     - 2.13 mW
+     - 1.78 mW
+     - 1.49 mW
+     - 2.11 mW
    * - 1 Gb/s, least overdrive at the latch
-     - 47.6 mV
-     - 55.9 mV
+     - 46.1 mV
+     - 62.0 mV
      - 33.1 mV
    * - 1 Gb/s, eye width, latch clock after its centre
-     - 0.79, +0.005 ns
-     - 0.82, +0.134 ns
-     - 0.73, -0.060 ns
+     - 0.80, -0.020 ns
+     - 0.83, +0.086 ns
+     - 0.74, -0.080 ns
    * - 750 Mb/s, errors in 127 bits
      - 0
      - 0
      - 0
    * - 750 Mb/s, power
-     - 1.64 mW
-     - 1.38 mW
-     - 1.93 mW
+     - 1.63 mW
+     - 1.37 mW
+     - 1.92 mW
    * - 750 Mb/s, least overdrive at the latch
-     - 59.7 mV
-     - 74.4 mV
-     - 46.8 mV
+     - 59.6 mV
+     - 73.1 mV
+     - 47.5 mV
    * - 750 Mb/s, eye width, latch clock after its centre
-     - 1.20, -0.014 ns
-     - 1.22, +0.130 ns
-     - 1.14, -0.089 ns
+     - 1.20, -0.041 ns
+     - 1.22, +0.071 ns
+     - 1.15, -0.108 ns
    * - 500 Mb/s, least overdrive at the latch
-     - 81.0 mV
-     - 88.3 mV
-     - 71.6 mV
+     - 82.9 mV
+     - 89.8 mV
+     - 73.5 mV
    * - 500 Mb/s, eye width, latch clock after its centre
-     - 1.92, +0.083 ns
-     - 1.93, +0.229 ns
-     - 1.89, -0.003 ns
+     - 1.92, +0.059 ns
+     - 1.93, +0.171 ns
+     - 1.89, -0.018 ns
 
 The eye's centre moves by 0.07 ns at most over the corners at each rate, and the latch's clock
 moves with its buffer's delay, latest at ss_cold. At 500 Mb/s the 1.5 ns phase puts it
-0.08 ns after the centre at tt and 0.23 ns after it at ss_cold, well inside an eye 1.9 ns
-wide. The 1 Gb/s errors at ss_cold are the latch's own, since its inputs are at least
-56 mV apart at every edge there. The latch for 1 Gb/s is not drawn yet.
+0.06 ns after the centre at tt and 0.17 ns after it at ss_cold, well inside an eye 1.9 ns
+wide. With the latch before its redesign, the same record at commit f4fb0a8 held 29 errors
+in 127 bits at 1 Gb/s at ss_cold, although the latch's inputs were at least 56 mV apart at
+every edge there, and the same figures otherwise to within a few percent.
 
 Open points
 -----------
@@ -335,8 +337,8 @@ Open points
 - Over 20 mismatch samples at ss_cold the supply rejection at 100 MHz is at least 31.5 dB
   with the five blocks extracted, 1.5 dB over the specification's 30 dB, where the record
   made with the termination, bias and DAC as schematics read 33.8 dB (record of ``make
-  mismatch-corners`` at e650bf9). The specification judges that row at tt, where the least
-  is 40.3 dB, and the whole macro was not run under mismatch.
-- The latch is drawn with primitives of its own rather than the shared drawing file.
-- PRBS7 at 1 Gb/s gives 29 errors in 127 bits at ss_cold with the present latch (see Faster
-  rates). The row stands in ``signoff/pending``.
+  mismatch-corners`` at e650bf9, with the latch before its redesign). The specification
+  judges that row at tt, where the least is 40.3 dB, and the whole macro was not run under
+  mismatch.
+- The macro has no supply decoupling of its own, and every bench feeds vdd as an ideal
+  source at its pins. The compact latch left even more of the macro empty.

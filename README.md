@@ -128,28 +128,28 @@ bench as the slicer's row. Rows of the project's own are marked (own).
 | Violations after detailed routing | 0 | 0 | | logic, routed | logic_flow |
 
 The whole macro, extracted flat, was also run by `make macro-table` at the three corners and
-at ss, 105 C, 1.62 V (ss_hot), at commit d89eb25, whose layout is the one above. Its record
+at ss, 105 C, 1.62 V (ss_hot), at commit 2b1b0b5, whose layout is the one above. Its record
 holds the figures below. The gain and ring-down run with the inputs at vcm at the code
 named, and the delay is from the clk pin to dout with 10 mV across the latch's inputs.
 
 | Figure, whole macro | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| Least gain to 250 MHz, code 16 | 18.07 dB | 18.48 dB | 17.58 dB | 16.14 dB |
-| Least gain to 250 MHz, codes 0 and 31 | 14.68, 14.64 dB | 14.69, 14.57 dB | 14.57, 14.53 dB | 13.10, 12.98 dB |
-| Peaking, codes 0, 16, 31 | 0.11, 0.15, 0.11 dB | 0.06, 0.08, 0.06 dB | 0.12, 0.16, 0.12 dB | 0.09, 0.11, 0.10 dB |
+| Least gain to 250 MHz, code 16 | 18.21 dB | 18.60 dB | 17.73 dB | 16.27 dB |
+| Least gain to 250 MHz, codes 0 and 31 | 14.74, 14.69 dB | 14.73, 14.62 dB | 14.63, 14.59 dB | 13.16, 13.04 dB |
+| Peaking, codes 0, 16, 31 | 0.11, 0.15, 0.11 dB | 0.06, 0.09, 0.06 dB | 0.12, 0.16, 0.12 dB | 0.09, 0.11, 0.10 dB |
 | Ring-down after a step from codes 0 and 31 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Clock pin to dout, 10 mV at the latch | 0.56 ns | 0.85 ns | 0.43 ns | 0.80 ns |
-| Supply rejection at 100 MHz | 49.7 dB | 53.1 dB | 49.1 dB | 50.1 dB |
+| Clock pin to dout, 10 mV at the latch | 0.36 ns | 0.53 ns | 0.28 ns | 0.53 ns |
+| Supply rejection at 100 MHz | 49.5 dB | 52.9 dB | 48.9 dB | 49.9 dB |
 
-At mid code the macro keeps 16 dB everywhere, with 0.14 dB to spare at ss_hot, where the top
-level's 3.5 and 4.4 fF on the outputs cost another 0.14 dB. At codes 0 and 31 the gain falls
-4 to 7 dB below the mid-code gain. With the inputs at vcm on a part without offset, the end
-codes pull the outputs 120 to 220 mV apart and compress the stage, so this is not the gain
-of a trimmed part, whose outputs are balanced at its own code (notes on the macro). `make
-wiring` puts 3.8 fF of top-level wiring on inp and inn, 1.7 fF on gp and gn, 3.5 and 4.4 fF
-on outp and outn, and 8.7 fF on clk, inside the architecture's budget, but the DAC's own
-buses bring gp and gn to 61.7 and 61.9 fF against the 10 fF budget for buses and top level
-together.
+At mid code the macro keeps 16 dB everywhere, with 0.27 dB to spare at ss_hot. The compact
+latch put less top-level wiring on the preamp's outputs, which gave back 0.13 dB there. At
+codes 0 and 31 the gain falls 4 to 7 dB below the mid-code gain. With the inputs at vcm on a
+part without offset, the end codes pull the outputs 120 to 220 mV apart and compress the
+stage, so this is not the gain of a trimmed part, whose outputs are balanced at its own code
+(notes on the macro).`make wiring` (commit e2a88a4) puts 3.8 fF of top-level wiring on inp and inn,
+1.7 and 1.9 fF on gp and gn, 1.7 and 2.2 fF on outp and outn, and 1.6 fF on clk, inside the
+architecture's budget, but the DAC's own buses bring gp and gn to 61.7 and 62.2 fF against
+the 10 fF budget for buses and top level together.
 
 The model's input-referred noise, an estimate from `.noise` of the preamp over 1 MHz to
 1 GHz because ngspice has no periodic noise analysis, is 99 to 173 uV rms (ss_cold and
@@ -157,8 +157,7 @@ ff_hot). The flow times the logic with the kit's nearest Liberty corners, ss at 
 1.60 V and ff at -40 C and 1.95 V, because the kit has none at 1.62 V, 1.98 V or 105 C.
 
 Over 20 samples at ss_cold and at ff_hot (`make mismatch-corners`, all five blocks
-extracted, on the clean clone at e650bf9 after the datasheet's runs, whose records and plots
-were the clone's only changes), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a
+extracted, on a clean clone at e650bf9, with the latch before its redesign), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a
 least span of +/-11.9 and +/-26.4 mV, the offset after trim is at most 0.41 and 0.87 mV, and
 the supply rejection is at least 31.5 and 41.4 dB. At ss_cold that leaves 1.5 dB over the
 specification's 30 dB in the worst sample, where the record made before the termination,
@@ -171,8 +170,9 @@ passive crossings in the record of `make crossings`. Both were made before the t
 bias and DAC were drawn. Open points that no row judges stand in the notes: the preamp's
 wiring and the DAC's buses are above the architecture's budget, the trim span at ss_cold is
 +/-11.9 to 13.6 mV over the samples where +/-16 mV was the aim, the supply rejection under
-mismatch at ss_cold keeps 1.5 dB of margin, the latch's own offset exceeds 10 mV in 5 of 20
-samples, and the termination's mismatch moves vcm.
+mismatch at ss_cold keeps 1.5 dB of margin, the latch's own offset has a sigma of about
+10 mV (record of `make latch-ramp`), and the termination's mismatch moves vcm. The macro has
+no supply decoupling of its own, and every bench feeds vdd as an ideal source at its pins.
 
 ## 1 Gb/s
 
@@ -192,11 +192,11 @@ where the old latch left -6.8, -10.4 and -5.5 mV at 500 MHz.
 | Errors at 1 Gb/s (own row, of 127 bits) | 0 | 0 | 0 |
 | Power at 1 Gb/s | 1.78 mW | 1.49 mW | 2.11 mW |
 | Least overdrive at the latch inputs, 1 Gb/s | 46.1 mV | 62.0 mV | 33.1 mV |
-| Errors at 750 Mb/s | @@750E@@ | | |
-| Power at 750 Mb/s | @@750P@@ | | |
+| Errors at 750 Mb/s | 0 | 0 | 0 |
+| Power at 750 Mb/s | 1.63 mW | 1.37 mW | 1.92 mW |
 
 The 1 Gb/s figures come from the sign-off run of `signoff/slicer.toml` in CI, and the 750
-Mb/s ones from the record of `make prbs-rates`. At 1 Gb/s the clock rises 0.83 ns into each
+Mb/s ones from the record of `make prbs-rates` (commit e2a88a4). At 1 Gb/s the clock rises 0.83 ns into each
 bit at the source, so that the latch's own clock rises at the centre of the eye at its
 inputs, and dout is read at the next clock edge, where a flip-flop on the same clock takes
 it. The specification's stretch row at 750 Mb/s stays on the model.
