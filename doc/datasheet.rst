@@ -517,7 +517,8 @@ ff_hot and 16.27 dB at ss, 105 C, 1.62 V, its clock pin to dout delay with 10 mV
 is at most 0.53 ns, and its supply rejection at least 48.9 dB.
 
 Over 20 mismatch samples at ss_cold and at ff_hot (``make mismatch-corners``, five blocks
-extracted, at e650bf9, with the latch before its redesign), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a least
+extracted, at e650bf9, with the latch before its redesign), 3 sigma of the untrimmed offset
+is 6.2 and 7.1 mV against a least
 trim span of +/-11.9 and +/-26.4 mV, the offset after trim is at most 0.41 and 0.87 mV, and
 the supply rejection at 100 MHz is at least 31.5 and 41.4 dB. The specification judges the
 supply rejection under mismatch at tt only; at ss_cold its worst sample keeps 1.5 dB over
@@ -605,7 +606,7 @@ macro's own clk wiring, because every bench drives it so. The specification's st
 Curves
 ------
 
-The curves come from ``make datasheet-runs`` on a clean clone at commit e650bf9, and their
+The curves come from ``make datasheet-runs`` on a clean clone at commit e2a88a4, and their
 output is kept in the record of the datasheet runs. ``make plots`` draws them with
 ``scripts/plots.py`` from the run folders and prints the figures quoted in the captions.
 Every curve is of the five extracted blocks under the top level's schematic, at the
@@ -616,8 +617,8 @@ eye, 15 at tt).
 .. figure:: plots/gain_frequency.png
 
    Preamp gain from inp, inn to outp, outn at mid code, extracted, tt, ss_cold and ff_hot
-   (bench ds_gain). The gain at 1 MHz is 21.8, 22.5 and 21.5 dB, the 3 dB bandwidth is 222,
-   208 and 215 MHz, and the gain at 250 MHz is 18.2, 18.6 and 17.7 dB at tt, ss_cold and
+   (bench ds_gain). The gain at 1 MHz is 21.8, 22.5 and 21.5 dB, the 3 dB bandwidth is 224,
+   210 and 217 MHz, and the gain at 250 MHz is 18.3, 18.7 and 17.8 dB at tt, ss_cold and
    ff_hot.
 
 .. figure:: plots/threshold_code.png
@@ -632,29 +633,29 @@ eye, 15 at tt).
 
    Input-referred offset of preamp and latch before trim (the mean of codes 15 and 16) and
    at the best code, over 20 mismatch samples, extracted, tt (bench trim). The bench prints
-   magnitudes. Before trim the offset runs from 0.19 to 5.29 mV, and after trim it is at
-   most 0.76 mV (sample 8).
+   magnitudes. Before trim the offset runs from 0.005 to 6.12 mV, and after trim it is at
+   most 0.81 mV (sample 20).
 
 .. figure:: plots/tcq_overdrive.png
 
    Delay from the clock pin to the SR output against the differential overdrive at the
    latch input, worst of four decisions of alternating sign, extracted, tt, ss_cold and
-   ff_hot (bench ds_tcq). At 10 mV the delay is 0.56, 0.88 and 0.44 ns at tt, ss_cold and
-   ff_hot, and at ss_cold it passes 1 ns below about 6 mV. The latch keeps 2 to 3 mV of
-   hysteresis from its last decision, and at ff_hot with 2 mV one decision went the wrong
-   way, so that point is marked and has no delay.
+   ff_hot (bench ds_tcq). At 10 mV the delay is 0.36, 0.54 and 0.28 ns at tt, ss_cold and
+   ff_hot, and at 2 mV it is 0.42, 0.73 and 0.31 ns. Every decision went the right way at
+   every overdrive. The latch before its redesign took 0.88 ns at 10 mV at ss_cold and
+   passed 1 ns below about 6 mV.
 
 .. figure:: plots/psrr_frequency.png
 
    Input-referred supply rejection, the gain from the input over the gain from vdd to the
    preamp output, extracted, tt (bench ds_psrr). It is 49.5 dB at 100 MHz and at least
-   46.6 dB from 1 MHz to 1 GHz.
+   47.0 dB from 1 MHz to 1 GHz.
 
 .. figure:: plots/eye.png
 
    Preamp output (the latch input) under PRBS7 at 10 mV and 500 Mb/s, with 20 mV of
    100 MHz ripple on vdd as in the PRBS bench, extracted, tt (bench ds_eye). At the
-   clock edge, 1.5 ns into the bit, the eye is open by 155 mV (the least one less the
+   clock edge, 1.5 ns into the bit, the eye is open by 156 mV (the least one less the
    greatest zero over 127 bits).
 
 The drawn blocks, as ``make plots`` renders them from the GDS that the layout scripts
@@ -765,22 +766,22 @@ at 95 %, at tt with code 15 (the trim run's best code at tt).
      - Inputs within 5 mV of their final common mode
    * - 10 nF
      - 10 us
-     - 31 us
-     - 0.069 V
-     - 1.68 ms
+     - 1.05 us
+     - 0.005 V
+     - 1.70 ms
    * - 100 nF
      - 100 us
-     - 301 us
-     - 0.067 V
-     - 16.8 ms
+     - 1.05 us
+     - 0.002 V
+     - 17.1 ms
 
-In both runs the first two checks decided right, the third wrong, and every later one
-right, so the first correct time is known to one check interval. The slicer decides
-correctly long before its inputs settle, with the common mode at 0.07 V against a final
-0.512 V, and both times scale with the capacitor. A system that waits only for correct
-decisions needs about 3 us per nF, and one that needs the common mode settled, for
-example before a self-test, about 0.17 ms per nF. The figures come from the record of
-``make wakeup`` (bench ds_wakeup, extracted, tt). The other corners were not run.
+In both runs every check decided right, from the first one, 1.05 us after the supply,
+when the inputs' common mode was still near 0 V against a final 0.512 V. With the latch
+before its redesign the third check went wrong at both capacitors, and the first correct
+decision came at 31 and 301 us. A system that needs the common mode settled, for example
+before a self-test, waits about 0.17 ms per nF, which scales with the capacitor. The
+figures come from the record of ``make wakeup`` (bench ds_wakeup, extracted, tt, commit
+2bc11ce). The other corners were not run.
 
 Noise
 -----

@@ -157,7 +157,8 @@ ff_hot). The flow times the logic with the kit's nearest Liberty corners, ss at 
 1.60 V and ff at -40 C and 1.95 V, because the kit has none at 1.62 V, 1.98 V or 105 C.
 
 Over 20 samples at ss_cold and at ff_hot (`make mismatch-corners`, all five blocks
-extracted, on a clean clone at e650bf9, with the latch before its redesign), 3 sigma of the untrimmed offset is 6.2 and 7.1 mV against a
+extracted, on a clean clone at e650bf9, with the latch before its redesign), 3 sigma of the
+untrimmed offset is 6.2 and 7.1 mV against a
 least span of +/-11.9 and +/-26.4 mV, the offset after trim is at most 0.41 and 0.87 mV, and
 the supply rejection is at least 31.5 and 41.4 dB. At ss_cold that leaves 1.5 dB over the
 specification's 30 dB in the worst sample, where the record made before the termination,
