@@ -225,9 +225,10 @@ five blocks and the macro into `build/layout` with Magic (`make layout`), which 
 the macro's GDS and LEF there. The logic's testbench and
 reset test also run alone with `make -C rtl tb`, and its flow with `flow/run.sh`. The longer
 runs (`make gain-table`, `make op-table`, `make wiring`, `make macro-table`, `make
-tcq-ss-cold`, `make latch-ramp`, `make offset-table`, `make crossings`, `make
-mismatch-corners`, `make block-tables`, and for the datasheet `make datasheet-runs`, `make
-wakeup` and `make special-cases`) keep their output, passing or not, in `doc/records`. `make plots` draws the
+prbs-rates`, `make lef-pins`, `make tcq-ss-cold`, `make latch-ramp`, `make offset-table`,
+`make crossings`, `make mismatch-corners`, `make block-tables`, and for the datasheet `make
+datasheet-runs`, `make wakeup` and `make special-cases`) keep their output, passing or not,
+in `doc/records`. `make plots` draws the
 datasheet's curves into `doc/plots` from the run folders of those targets.
 
 ## Layout of the project
