@@ -183,7 +183,7 @@ Performance
 The table holds every row of the specification and the project's own rows. Each figure is
 the worst over the row's corners and samples. The figures come from CI (``.ci/run``, which
 calls ``make tests`` and so ``signoff run`` on every configuration in ``signoff/``) on a clean
-clone at commit @@CI@@, where all seven runs ended in SIGNOFF PASS. "Extracted" means the five
+clone at commit 3ff8f77, where all seven runs ended in SIGNOFF PASS. "Extracted" means the five
 drawn blocks from their extracted netlists under the top level's schematic, and the sign-off
 report calls such a figure "met on the schematic" because the kit's logic cells in its deck
 are schematics. A figure from a block's own configuration ("extracted DAC", for example)
@@ -208,308 +208,308 @@ real-number model in Icarus, with its parameters from the same corner's transist
      - ff_hot
      - extracted preamp
      - preamp_ac
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_gain, in the slicer
      - >= 16 dB
      - 17.80 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_gain_ff_low_supply, ff, 105 C, 1.62 V
      - >= 16 dB
      - 17.32 dB
      - crossing
      - extracted
      - preamp_ac
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_gain_ss_hot, ss, 105 C, 1.62 V
      - >= 16 dB
      - 16.33 dB
      - crossing
      - extracted
      - preamp_ac
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_peaking
      - <= 3 dB
      - 0.17 dB
      - ff_hot
      - extracted
      - preamp_ac
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_hysteresis
      - <= 0.5 mV
      - 0.013 mV
      - ss_cold
      - extracted
      - preamp_sweep
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_stability, ring-down after a code step
      - <= 0.5
      - 0
      - every corner
      - extracted
      - preamp_kick
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - preamp_stability_mismatch
      - <= 0.5
      - 0
      - every sample
      - extracted
      - preamp_kick
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - load_ratio, gm2L/gm4
      - <= 0.85
      - 0.763
      - ss_cold
      - extracted
      - preamp_ratio
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - load_ratio_mismatch
      - <= 0.85
      - 0.733
      - tt, sample 13
      - extracted
      - preamp_ratio
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - gate_ratio, gm7/gm5
      - <= 0.85
      - 0.655
      - ss_cold
      - extracted
      - preamp_ratio
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - gate_ratio_mismatch
      - <= 0.85
      - 0.660
      - tt, sample 12
      - extracted
      - preamp_ratio
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - loop_gain_codes, boost-loop gain, worst of 32 codes
      - <= 0.85
      - 0.590
      - ss_cold
      - extracted
      - loop_gain
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - loop_gain_codes_mismatch
      - <= 0.85
      - 0.560
      - tt, sample 7
      - extracted
      - loop_gain
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - trim_bistable_codes
      - 0 codes
      - 0
      - every sample
      - extracted
      - trim
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - trimdac_step_error, largest DAC step against the mean, DAC configuration
      - <= 0.5 LSB
      - 0.036 LSB
      - ss_cold
      - extracted DAC
      - dac_steps
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - dac_step_error, in the slicer
      - <= 0.5 LSB
      - 0.036 LSB
      - ss_cold
      - extracted
      - dac_steps
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - dac_step_error_mismatch
      - <= 0.5 LSB
      - 0.281 LSB
      - tt, sample 20
      - extracted
      - dac_steps
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - rxterm_zdiff, differential resistance at 1 MHz, termination configuration
      - 80 to 127 ohm
      - 93.1 to 109.6 ohm
      - ff_hot, ss_cold
      - extracted termination
      - rxterm_z
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - rxterm_balance, legs' balance
      - <= 3 %
      - 1.4e-5 %
      - ss_cold
      - extracted
      - rxterm_z
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - tail_margin, preamp tail over its Vdsat at the replica's vcm, bias configuration
      - >= 40 mV
      - 87.5 mV
      - ff_hot
      - extracted bias
      - bias_tail
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - prbs_errors_tt, PRBS7 at 10 mV
      - 0
      - 0
      - tt
      - extracted
      - prbs
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - prbs_errors, trim code from the corner's own sweep
      - 0
      - 0
      - every corner
      - extracted
      - prbs
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - prbs_errors, whole macro, slicer configuration
      - 0
      - 0
      - every corner
      - macro
      - prbs
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - prbs_1g_errors, 1 Gb/s, whole macro, slicer configuration (own)
      - 0
      - 0
      - every corner
      - macro
      - prbs_1g
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - power at 1 Gb/s, whole macro (printed)
      - none
      - 2.11 mW
      - ff_hot (1.78 mW at tt)
      - macro
      - prbs_1g
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - tcq, clock pin to SR output at 10 mV overdrive, latch configuration
      - <= 1.0 ns
      - 0.549 ns
      - ss_cold
      - extracted latch
      - latch_tcq
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - tcq, in the slicer
      - <= 1.0 ns
      - 0.544 ns
      - ss_cold
      - extracted
      - latch_tcq
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - tcq_margin, in the slicer, margin for 1 Gb/s (own)
      - <= 0.7 ns
      - 0.544 ns
      - ss_cold
      - extracted
      - latch_tcq
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - offset_trimmed, preamp and latch at the best code
      - <= 2 mV
      - 0.81 mV
      - tt, sample 20
      - extracted
      - trim
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - offset_untrimmed (reported)
      - none
      - 0.005 to 6.12 mV
      - tt, 20 samples
      - extracted
      - trim
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - psrr, input-referred at 100 MHz
      - >= 30 dB
      - 48.9 dB
      - ff_hot
      - extracted
      - psrr
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - psrr_mismatch
      - >= 30 dB
      - 40.3 dB
      - tt, sample 1
      - extracted
      - psrr
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - selftest_code, against the best code
      - <= 1 LSB
      - 1 LSB
      - tt, sample 4
      - extracted
      - selftest
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - power at 500 Mb/s
      - <= 3 mW
      - 1.48 mW
      - tt
      - extracted
      - prbs
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - startup, pads open
      - <= 500 ns
      - 88.5 ns
      - ss_cold
      - extracted
      - startup
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - model_gain, model against the preamp at 100 MHz
      - <= 1 dB
      - 0.013 dB
      - ss_cold
      - model against extracted
      - model
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - model_sensitivity, errors at 5 mV with noise (reported)
      - 0
      - 0
      - every corner
      - model
      - model
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - model_750m, errors at 750 Mb/s (reported)
      - 0
      - 0
      - tt
      - model
      - model
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - logic_bench, failed checks
      - 0
      - 0
      -
      - logic and model, Icarus
      - logic_tb
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - logic_reset, unknown outputs after reset
      - 0
      - 0
      -
      - logic, Icarus
      - logic_tb
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - logic_setup, worst setup slack
      - >= 0 ns
      - 1.22 ns
      - slow
      - routed logic
      - logic_flow
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - logic_hold, worst hold slack
      - >= 0 ns
      - 0.114 ns
      - fast
      - routed logic
      - logic_flow
-     - CI, @@CI@@
+     - CI, 3ff8f77
    * - logic_route, violations after routing
      - 0
      - 0
      -
      - routed logic
      - logic_flow
-     - CI, @@CI@@
+     - CI, 3ff8f77
 
 The whole macro was also run by ``make macro-table`` at commit 2b1b0b5 (notes on the macro).
 At mid code its least gain to 250 MHz is 18.21, 18.60 and 17.73 dB at tt, ss_cold and
@@ -789,7 +789,7 @@ Noise
 The input-referred noise is an estimate from the preamp's ``.noise`` analysis over 1 MHz
 to 1 GHz, because ngspice has no periodic noise analysis and cannot see the latch's
 sampled noise. The model bench gives 147 uV rms at tt, 99 uV at ss_cold and 173 uV at
-ff_hot (preamp's .noise on the five extracted blocks, CI at @@CI@@), against a budget of
+ff_hot (preamp's .noise on the five extracted blocks, CI at 3ff8f77), against a budget of
 0.3 mV rms and the 10 mV input. With this noise the model decides PRBS7 at 5 mV without error over 2540 bits at every
 corner.
 
@@ -837,7 +837,7 @@ clock is set by the state at power-up and is not defined.
 What was run
 ------------
 
-Every figure in the performance table comes from CI at @@CI@@. The macro's own figures come
+Every figure in the performance table comes from CI at 3ff8f77. The macro's own figures come
 from ``make macro-table``, ``make wiring`` and ``make prbs-rates``, the latch's half-phases,
 kick and ramps from ``make tcq-ss-cold`` and ``make latch-ramp``, and the curves, the wake-up
 times and the special cases from the datasheet's own make targets named above. These ran on

@@ -2,7 +2,7 @@ Macro
 =====
 
 Pudvane is delivered as one hard macro of 118.3 by 245.8 um (29064 um2, the area that the
-sign-off run prints, CI at @@CI@@). All five blocks are drawn from the kit's device
+sign-off run prints, CI at 3ff8f77). All five blocks are drawn from the kit's device
 generators, one Magic Tcl script each, and ``layout/pudvane_slicer.tcl`` places their
 cells and wires them by hand. ``make layout`` draws the blocks, then the macro, and writes
 the GDS, the .mag views and the macro's LEF under ``build/layout``. None of these is

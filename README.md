@@ -59,11 +59,11 @@ lef-pins`.
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone at commit @@CI@@, which calls
+The figures below were made by `.ci/run` on a clean clone at commit 3ff8f77, which calls
 `make tests` and so runs `signoff run` on every configuration in `signoff/` at the
 specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105
 C), with 20 mismatch samples at tt (8 for the self-test). All seven runs end in SIGNOFF PASS
-(the tests took @@CITIME@@ on 8 cores), with zero DRC errors in Magic and KLayout and an
+(the tests took 22 min 7 s on 8 cores), with zero DRC errors in Magic and KLayout and an
 LVS match for the five blocks and the macro, and the macro's LEF passes. Every planted fault
 is caught: the broken input-pair finger by LVS, the boost pair wired as diodes by the
 preamp's gain (10.6 dB at ff_hot), the short vcm replica resistor by the load ratio (up to
