@@ -62,6 +62,11 @@ def latch_summary(ramps):
             "offset_largest_mv": max(abs(value) for value in offsets)}
 
 
+def line(run, result):
+    return f"{run.name}: " + ", ".join(f"{name}={value:.4g}" if isinstance(value, float) else f"{name}={value}"
+                                     for name, value in result.items())
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", type=Path, help="signoff --out folders, one a corner")
@@ -69,14 +74,12 @@ def main():
     options = parser.parse_args()
     if options.latch:
         for run in options.runs:
-            result = latch_summary(sample_figures(run, "latch_ramp", ("offset_mv",), "post.log"))
-            print(f"{run.name}: " + ", ".join(f"{name}={value:.4g}" for name, value in result.items()))
+            print(line(run, latch_summary(sample_figures(run, "latch_ramp", ("offset_mv",), "post.log"))))
         return 0
     failed = False
     for run in options.runs:
         result = summary(sample_figures(run, "trim", TRIM), sample_figures(run, "psrr", ("psrr_db",)))
-        print(f"{run.name}: " + ", ".join(f"{name}={value:.4g}" if isinstance(value, float) else f"{name}={value}"
-                                         for name, value in result.items()))
+        print(line(run, result))
         failed |= not result["fits"] or result["trimmed_worst_mv"] > 2 or result["psrr_worst_db"] < 30
     return 1 if failed else 0
 

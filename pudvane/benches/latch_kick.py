@@ -16,9 +16,9 @@ def kick(error, last, source):
     """Half the difference of the input error after a high and after a low decision.
 
     error is the latch input at each edge less its value in the same run with the clock held, last
-    the decision held at that edge and source the pads' source there. Only edges whose source has the sign of the last decision
-    count, so that an input that has just changed sign does not enter. Positive means the input moved
-    toward the last decision.
+    the decision held at that edge and source the pads' source there. Only edges whose source has
+    the sign of the last decision count, so that an input that has just changed sign does not
+    enter. Positive means the input moved toward the last decision.
     """
     error, last, source = np.asarray(error, float), np.asarray(last, bool), np.asarray(source, float)
     settled = (source > 0) == last

@@ -24,11 +24,11 @@ def decision_times(time, clk, outputs, trip, vdd):
     if len(rises) < 2:
         raise waves.WaveformError("fewer than two measured clock edges")
     ends = np.append(rises[1:], time[-1])
+    all_falls = [waves.crossings(time, output, trip, "fall") for output in outputs]
     delays = []
     for start, end in zip(rises, ends):
         first = end
-        for output in outputs:
-            falls = waves.crossings(time, output, trip, "fall")
+        for falls in all_falls:
             falls = falls[(falls > start) & (falls < end)]
             if len(falls):
                 first = min(first, falls[0])
