@@ -1,4 +1,4 @@
-* Pudvane latch clock-to-output delay, four decisions at +/-10 mV, to both outputs
+* Pudvane latch clock-to-output delay, four decisions at +/-overdrive, to both outputs
 .include circuits/pudvane_slicer.spice
 .include circuits/pudvane_rxterm.spice
 .include circuits/pudvane_bias.spice
@@ -22,13 +22,14 @@ Vck ckin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0 4n 0 4
 Xckbuf ckin vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * inputs behind the preamp's output impedance
-* The first decision at 1 ns (-10 mV) only sets the SR latch, because the operating
+* The first decision at 1 ns (-overdrive) only sets the SR latch, because the operating
 * point can leave it balanced. The inputs change while clk is low.
 .param vcm={vdd-0.6}
-Vsp sp 0 pwl(0 {vcm-5m} 2n {vcm-5m} 2.05n {vcm+5m} 4n {vcm+5m} 4.05n {vcm-5m}
-+ 6n {vcm-5m} 6.05n {vcm+5m} 8n {vcm+5m} 8.05n {vcm-5m})
-Vsn sn 0 pwl(0 {vcm+5m} 2n {vcm+5m} 2.05n {vcm-5m} 4n {vcm-5m} 4.05n {vcm+5m}
-+ 6n {vcm+5m} 6.05n {vcm-5m} 8n {vcm-5m} 8.05n {vcm+5m})
+.param overdrive=10m
+Vsp sp 0 pwl(0 {vcm-overdrive/2} 2n {vcm-overdrive/2} 2.05n {vcm+overdrive/2} 4n {vcm+overdrive/2} 4.05n {vcm-overdrive/2}
++ 6n {vcm-overdrive/2} 6.05n {vcm+overdrive/2} 8n {vcm+overdrive/2} 8.05n {vcm-overdrive/2})
+Vsn sn 0 pwl(0 {vcm+overdrive/2} 2n {vcm+overdrive/2} 2.05n {vcm-overdrive/2} 4n {vcm-overdrive/2} 4.05n {vcm+overdrive/2}
++ 6n {vcm+overdrive/2} 6.05n {vcm-overdrive/2} 8n {vcm-overdrive/2} 8.05n {vcm+overdrive/2})
 Rsp sp inp 5k
 Rsn sn inn 5k
 Cinp inp vss 30f
