@@ -90,14 +90,13 @@ wiring: layout
 	scripts/record.sh -a $(RECORDS)/wiring.txt signoff extract signoff/slicer.toml pudvane_rxterm pudvane_preamp pudvane_trimdac pudvane_latch pudvane_slicer
 	scripts/record.sh -a $(RECORDS)/wiring.txt python3 scripts/top_wiring.py build/extracted
 
-# the latch's delay, its least delay at the fast corner, its delay under mismatch, and its
-# half-phases and kick at 1 GHz and 500 MHz
+# the latch's delay, its delay under mismatch, its half-phases and kick at 1 GHz and 500 MHz,
+# and its least delay at the fast corner
 tcq-ss-cold: $(VENV)/ready layout
 	mkdir -p $(RECORDS)
 	scripts/record.sh $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot --out build/records/tcq
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold,ff_hot --schematic --out build/records/tcq_schematic
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ss_cold --at temp=105 --out build/records/tcq_ss_hot
-	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ff_hot --at temp=105,-40 --at overdrive=10m,100m,400m,1.2 -j $(JOBS) --out build/records/tcq_fast
 	-scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner tt,ss_cold --samples 20 --out build/records/tcq_mismatch
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/phases
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/phases_500m
@@ -105,6 +104,7 @@ tcq-ss-cold: $(VENV)/ready layout
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_phases --corner tt,ss_cold,ff_hot --at overdrive=1m -j $(JOBS) --out build/records/phases_1mv
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/kick
 	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_kick --corner tt,ss_cold,ff_hot --at period=2n -j $(JOBS) --out build/records/kick_500m
+	scripts/record.sh -a $(RECORDS)/latch_tcq_ss_cold.txt signoff sim signoff/latch.toml latch_tcq --corner ff_hot --at temp=105,-40 --at overdrive=10m,100m,400m,1.2 -j $(JOBS) --out build/records/tcq_fast
 
 # every pin of the macro with its use and direction, as OpenROAD reads the LEF
 .PHONY: lef-pins
