@@ -217,7 +217,7 @@ and 1.60 V and its ff library at -40 C and 1.95 V. The kit has no library at 1.6
 Port                         Constraint
 ============================ ==================================================================
 clk                          8 ns (125 MHz), 0.1 ns uncertainty, 5 % derate early and late
-dout                         input delay 0.3 ns min, 1.0 ns max from the clk pin
+dout                         input delay 0.1 ns min, 1.0 ns max from the clk pin
 test_en, rst_n               asynchronous, 8 ns max delay and no hold check
 trim[4:0]                    static strap, false path
 dac_code[4:0]                output delay 1.0 ns max, 0 ns min
@@ -226,7 +226,14 @@ code[4:0], done              output delay 4.0 ns max (tester strobe at mid-perio
 
 The dout delays count from the clk pin, because the latch is clocked from that pin
 and not from the logic's clock tree. 1.0 ns is the latch's clock-to-output limit, and
-0.3 ns lies below the extracted latch's least delay of 0.44 ns at ff_hot. Releasing
+the hold bound of 0.1 ns lies below the present latch's least delay from the clk pin,
+0.169 ns at ff, 1.98 V, -40 C with 1.2 V across its inputs (0.188 ns at ff_hot), extracted
+with a flop and 10 fF on dout (record of ``make tcq-ss-cold``, commit 4e13f09). The delay
+still shortens slowly with overdrive, from 0.227 ns at 10 mV to 0.178 ns at 400 mV, so
+the run goes to 1.2 V. In test mode the inputs are shorted and the search spans about
+±16 mV at the preamp input, which with the untrimmed offset and the preamp's DC gain of
+about 22 dB stays well under that. The bound leaves room for a lighter load on dout than
+the bench's. Releasing
 ``rst_n`` needs no recovery timing, since every flop's next state equals its reset
 state while the synchronised ``test_en`` is low, so it keeps only a one-period bound.
 ``dac_code`` needs to reach the DAC within the clock only, because the search lets the

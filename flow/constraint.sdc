@@ -12,10 +12,11 @@ set_load 0.02 [get_ports {code* done}]
 
 # Decision from the SR latch
 # The latch is clocked from the same clk pin, so its delay counts from the port's edge.
-# 1.0 ns is the latch's clock-to-output limit. The least extracted figure is 0.44 ns
-# (ff, 105 C), and a large overdrive shortens it, hence 0.3 ns for hold.
+# 1.0 ns is the latch's clock-to-output limit. Its least delay is 0.169 ns, dout falling at
+# ff, 1.98 V, -40 C with 1.2 V across its inputs, extracted, with a flop and 10 fF on dout
+# (make tcq-ss-cold, commit 4e13f09). Hold takes 0.1 ns, to leave room for a lighter load.
 set_input_delay -clock clk -max 1.0 [get_ports dout]
-set_input_delay -clock clk -min 0.3 [get_ports dout]
+set_input_delay -clock clk -min 0.1 [get_ports dout]
 
 # Asynchronous inputs
 # test_en only reaches the first flop of its synchroniser. rst_n may release at any
