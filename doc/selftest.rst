@@ -231,9 +231,10 @@ the hold bound of 0.1 ns lies below the present latch's least delay from the clk
 with a flop and 10 fF on dout (record of ``make tcq-ss-cold``, commit 4e13f09). The delay
 still shortens slowly with overdrive, from 0.227 ns at 10 mV to 0.178 ns at 400 mV, so
 the run goes to 1.2 V. In test mode the inputs are shorted and the search spans about
-±16 mV at the preamp input, which with the untrimmed offset and the preamp's DC gain of
-about 22 dB stays well under that. The bound leaves room for a lighter load on dout than
-the bench's. Releasing
+±16 mV at the preamp input. At the preamp's gain of 21.5 to 22.5 dB at 1 MHz (bench
+ds_gain in the record of ``make datasheet-runs``, extracted), that span and the untrimmed
+offset stay well under 1.2 V at the latch. The bound leaves room for a lighter load on
+dout than the bench's. Releasing
 ``rst_n`` needs no recovery timing, since every flop's next state equals its reset
 state while the synchronised ``test_en`` is low, so it keeps only a one-period bound.
 ``dac_code`` needs to reach the DAC within the clock only, because the search lets the
